@@ -3,6 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := multiplier bias vref clamp monitor
 NETLISTS := $(CELLS:%=build/%.spice)
 
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
 .PHONY: all netlists tt test signoff clean
 
 all: netlists
@@ -19,8 +22,13 @@ build/%.spice: xschem/%.sch
 tt: netlists
 	signoff sim signoff/harvester.toml top_start --corner tt
 
-test:
-	python3 -m pytest -q tests
+$(PYTHON): requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
 	signoff run signoff/harvester.toml

@@ -1,0 +1,44 @@
+quiescent: bias, reference, clamp and monitor current at a held storage node
+.include $ROOT/benches/tag_load.spice
+
+.param vhold=1.5 vdd=1.5
+
+* HELD NODE
+* up to vhold with en low, over Ua and back to vhold with en high
+vhold vstore 0 pwl(0 0 1u {vhold} 40u {vhold} 41u 1.72 50u 1.72 51u {vhold} 90u {vhold})
+
+* BLOCKS
+xbias vstore 0 ib_ref ib_clamp ib_mon ready bias
+xvref vstore 0 ib_ref vref vref
+xclamp vstore 0 ib_clamp vref ready clamp
+xmon vstore 0 ib_mon vref ready en monitor
+
+* the tag's switch gate loads en, its resistor has no supply
+xtag 0 en 0 tag_load
+
+.control
+set num_threads=1
+save i(vhold) v(en) v(vstore)
+tran 5n 90u 0 20n uic
+
+meas tran i_low avg i(vhold) from=30u to=40u
+meas tran i_high avg i(vhold) from=80u to=90u
+meas tran en_low avg v(en) from=30u to=40u
+meas tran en_high avg v(en) from=80u to=90u
+let iq_low = -i_low*1e9
+let iq_high = -i_high*1e9
+let iq = iq_low
+if iq_high > iq_low
+  let iq = iq_high
+end
+
+* both enable states must have been reached, or no figure is printed
+if en_low < 0.2 and en_high > 1.3
+  echo "iq_na = $&iq"
+end
+echo "iq_en_low_na = $&iq_low"
+echo "iq_en_high_na = $&iq_high"
+echo "en_low_v = $&en_low"
+echo "en_high_v = $&en_high"
+.endc
+.end
