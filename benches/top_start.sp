@@ -4,7 +4,7 @@ top_start: whole harvester from 0 V at -10 dBm with the test tag load
 .include $ROOT/benches/tag_load.spice
 
 .param prf_dbm=-10 rf_offset_db=0 vdd=1.5
-.param va={sqrt(8*50*1e-3*pwr(10, (prf_dbm+rf_offset_db)/10))}
+.param va={sqrt(8*50*1e-3*pwr(10,(prf_dbm+rf_offset_db)/10))}
 
 * SOURCE AND MATCH
 vsource src 0 sin(0 {va} 2.45g)
