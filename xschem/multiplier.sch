@@ -23,10 +23,10 @@ C {lab_pin.sym} 1080 0 0 0 {name=l8 lab=h1}
 C {lab_pin.sym} 1120 30 0 0 {name=l9 lab=h1}
 C {lab_pin.sym} 1120 0 0 0 {name=l10 lab=h1}
 T {pump diode, W 3 as the clamp diode, its source loads the a node too} 1050 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=Ch1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=Ch1 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l11 lab=h1}
 C {lab_pin.sym} 1300 30 0 0 {name=l12 lab=gnd}
-T {500 fF hold} 1320 -20 0 0 0.2 0.2 {}
+T {250 fF hold, ripple under 8 mV, less charge at start} 1320 -20 0 0 0.2 0.2 {}
 C {capa.sym} 700 250 0 0 {name=Cw1 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 700 220 0 0 {name=l14 lab=a1}
 C {lab_pin.sym} 700 280 0 0 {name=l15 lab=gnd}
@@ -47,10 +47,10 @@ C {lab_pin.sym} 1780 0 0 0 {name=l23 lab=h2}
 C {lab_pin.sym} 1820 30 0 0 {name=l24 lab=h2}
 C {lab_pin.sym} 1820 0 0 0 {name=l25 lab=h2}
 T {pump diode, W 3 as the clamp diode, its source loads the a node too} 1750 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=Ch2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=Ch2 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l26 lab=h2}
 C {lab_pin.sym} 2000 30 0 0 {name=l27 lab=gnd}
-T {500 fF hold} 2020 -20 0 0 0.2 0.2 {}
+T {250 fF hold, ripple under 8 mV, less charge at start} 2020 -20 0 0 0.2 0.2 {}
 C {capa.sym} 1400 250 0 0 {name=Cw2 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 1400 220 0 0 {name=l29 lab=a2}
 C {lab_pin.sym} 1400 280 0 0 {name=l30 lab=gnd}
@@ -71,10 +71,10 @@ C {lab_pin.sym} 2480 0 0 0 {name=l38 lab=h3}
 C {lab_pin.sym} 2520 30 0 0 {name=l39 lab=h3}
 C {lab_pin.sym} 2520 0 0 0 {name=l40 lab=h3}
 T {pump diode, W 3 as the clamp diode, its source loads the a node too} 2450 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=Ch3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=Ch3 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -30 0 0 {name=l41 lab=h3}
 C {lab_pin.sym} 2700 30 0 0 {name=l42 lab=gnd}
-T {500 fF hold} 2720 -20 0 0 0.2 0.2 {}
+T {250 fF hold, ripple under 8 mV, less charge at start} 2720 -20 0 0 0.2 0.2 {}
 C {capa.sym} 2100 250 0 0 {name=Cw3 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 2100 220 0 0 {name=l44 lab=a3}
 C {lab_pin.sym} 2100 280 0 0 {name=l45 lab=gnd}
@@ -95,10 +95,10 @@ C {lab_pin.sym} 3180 0 0 0 {name=l53 lab=h4}
 C {lab_pin.sym} 3220 30 0 0 {name=l54 lab=h4}
 C {lab_pin.sym} 3220 0 0 0 {name=l55 lab=h4}
 T {pump diode, W 3 as the clamp diode, its source loads the a node too} 3150 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=Ch4 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=Ch4 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3400 -30 0 0 {name=l56 lab=h4}
 C {lab_pin.sym} 3400 30 0 0 {name=l57 lab=gnd}
-T {500 fF hold} 3420 -20 0 0 0.2 0.2 {}
+T {250 fF hold, ripple under 8 mV, less charge at start} 3420 -20 0 0 0.2 0.2 {}
 C {capa.sym} 2800 250 0 0 {name=Cw4 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 2800 220 0 0 {name=l59 lab=a4}
 C {lab_pin.sym} 2800 280 0 0 {name=l60 lab=gnd}
@@ -119,10 +119,10 @@ C {lab_pin.sym} 3880 0 0 0 {name=l68 lab=h5}
 C {lab_pin.sym} 3920 30 0 0 {name=l69 lab=h5}
 C {lab_pin.sym} 3920 0 0 0 {name=l70 lab=h5}
 T {pump diode, W 3 as the clamp diode, its source loads the a node too} 3850 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 0 0 0 {name=Ch5 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 0 0 0 {name=Ch5 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4100 -30 0 0 {name=l71 lab=h5}
 C {lab_pin.sym} 4100 30 0 0 {name=l72 lab=gnd}
-T {500 fF hold} 4120 -20 0 0 0.2 0.2 {}
+T {250 fF hold, ripple under 8 mV, less charge at start} 4120 -20 0 0 0.2 0.2 {}
 C {capa.sym} 3500 250 0 0 {name=Cw5 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 3500 220 0 0 {name=l74 lab=a5}
 C {lab_pin.sym} 3500 280 0 0 {name=l75 lab=gnd}
@@ -143,10 +143,10 @@ C {lab_pin.sym} 4580 0 0 0 {name=l83 lab=h6}
 C {lab_pin.sym} 4620 30 0 0 {name=l84 lab=h6}
 C {lab_pin.sym} 4620 0 0 0 {name=l85 lab=h6}
 T {pump diode, W 3 as the clamp diode, its source loads the a node too} 4550 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 0 0 0 {name=Ch6 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 0 0 0 {name=Ch6 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4800 -30 0 0 {name=l86 lab=h6}
 C {lab_pin.sym} 4800 30 0 0 {name=l87 lab=gnd}
-T {500 fF hold} 4820 -20 0 0 0.2 0.2 {}
+T {250 fF hold, ripple under 8 mV, less charge at start} 4820 -20 0 0 0.2 0.2 {}
 C {capa.sym} 4200 250 0 0 {name=Cw6 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 4200 220 0 0 {name=l89 lab=a6}
 C {lab_pin.sym} 4200 280 0 0 {name=l90 lab=gnd}
@@ -167,10 +167,10 @@ C {lab_pin.sym} 5280 0 0 0 {name=l98 lab=h7}
 C {lab_pin.sym} 5320 30 0 0 {name=l99 lab=h7}
 C {lab_pin.sym} 5320 0 0 0 {name=l100 lab=h7}
 T {pump diode, W 3 as the clamp diode, its source loads the a node too} 5250 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 0 0 0 {name=Ch7 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 0 0 0 {name=Ch7 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5500 -30 0 0 {name=l101 lab=h7}
 C {lab_pin.sym} 5500 30 0 0 {name=l102 lab=gnd}
-T {500 fF hold} 5520 -20 0 0 0.2 0.2 {}
+T {250 fF hold, ripple under 8 mV, less charge at start} 5520 -20 0 0 0.2 0.2 {}
 C {capa.sym} 4900 250 0 0 {name=Cw7 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 4900 220 0 0 {name=l104 lab=a7}
 C {lab_pin.sym} 4900 280 0 0 {name=l105 lab=gnd}
@@ -191,10 +191,6 @@ C {lab_pin.sym} 5980 0 0 0 {name=l113 lab=vstore}
 C {lab_pin.sym} 6020 30 0 0 {name=l114 lab=vstore}
 C {lab_pin.sym} 6020 0 0 0 {name=l115 lab=vstore}
 T {pump diode, W 3 as the clamp diode, its source loads the a node too} 5950 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 0 0 0 {name=Ch8 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
-C {lab_pin.sym} 6200 -30 0 0 {name=l116 lab=vstore}
-C {lab_pin.sym} 6200 30 0 0 {name=l117 lab=gnd}
-T {500 fF hold} 6220 -20 0 0 0.2 0.2 {}
 C {capa.sym} 5600 250 0 0 {name=Cw8 m=1 value=4f lvs_ignore=open}
 C {lab_pin.sym} 5600 220 0 0 {name=l119 lab=a8}
 C {lab_pin.sym} 5600 280 0 0 {name=l120 lab=gnd}
@@ -223,7 +219,7 @@ C {lab_pin.sym} 1900 630 0 0 {name=l134 lab=gnd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=Cs8 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l135 lab=vstore}
 C {lab_pin.sym} 2100 630 0 0 {name=l136 lab=gnd}
-T {storage 10 pF as eight 1.25 pF MIMs, 24.85 um square} 700 680 0 0 0.2 0.2 {}
+T {storage 10 pF as eight 1.25 pF MIMs, 24.85 um square, also the stage 8 hold} 700 680 0 0 0.2 0.2 {}
 C {capa.sym} 1300 250 0 0 {name=Cwh1 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 1300 220 0 0 {name=lh1a lab=h1}
 C {lab_pin.sym} 1300 280 0 0 {name=lh1b lab=gnd}
