@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlists match tt test signoff clean
+.PHONY: all netlists schematics match tt test signoff clean
 
 all: netlists
 
@@ -17,6 +17,10 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build
 	xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build -N $*.spice $< >build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no subcircuit written" >&2; rm -f $@; exit 1)
+
+# bias, vref and monitor are typed out by their scripts
+schematics:
+	cd xschem && for cell in bias vref monitor; do python3 $$cell.py; done
 
 # board match, retuned on the built multiplier
 match: build/multiplier.spice
