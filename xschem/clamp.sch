@@ -4,15 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {divider, nine equal wells, tap at 2/9} 0 -120 0 0 0.2 0.2 {}
-T {capacitive divider, same 2/9 with the pair's gate} 0 200 0 0 0.2 0.2 {}
-T {OTA, subthreshold, long L for matching} 0 480 0 0 0.2 0.2 {}
-T {shunt sized for -2 dBm at ss_cold} -60 960 0 0 0.2 0.2 {}
-T {Miller capacitor} 180 960 0 0 0.2 0.2 {}
-T {tail boost from the shunt gate} 360 960 0 0 0.2 0.2 {}
-T {tail boost during a fast rise} 560 1000 0 0 0.2 0.2 {}
-T {shunt held off until ready} 760 960 0 0 0.2 0.2 {}
-T {overvoltage path, slew triggered, no bias} 0 1260 0 0 0.2 0.2 {}
+T {M1-M9 lvt W 1 L 3, one well each: nine equal drops put the tap at 2/9, tens of pA} 0 -120 0 0 0.2 0.2 {}
+T {C1-C2 over C3-C9, 10x10 units: same 2/9 ratio, so the tap follows fast edges} 0 200 0 0 0.2 0.2 {}
+T {M10 W 2, M11 W 1, L 4: half of ib into the tail mirror, for idle draw} 0 660 0 0 0.2 0.2 {}
+T {M12 lvt W 2 L 4: diode of the tail mirror} 380 660 0 0 0.2 0.2 {}
+T {M13 W 1 L 0.15: tail off until ready} 580 660 0 0 0.2 0.2 {}
+T {M14 lvt W 2 L 4: tail, half of ib, runs from 0.6 V} 780 660 0 0 0.2 0.2 {}
+T {M15, M16 lvt W 4 L 2: pair works from 1.0 V, area for offset} 980 660 0 0 0.2 0.2 {}
+T {M17, M18 W 2 L 2: mirror load} 1380 660 0 0 0.2 0.2 {}
+T {M19 W 60 L 0.15: 2.2 mA to 7.8 mA at 1.95 V, small gate swing in an overload} -60 960 0 0 0.2 0.2 {}
+T {C10 5x5 (53 fF): Miller, 96 deg at ss_cold -10 dBm, the least shunt current} 180 960 0 0 0.2 0.2 {}
+T {M20 W 0.42 L 1: tail boost once the shunt gate rises} 360 1000 0 0 0.2 0.2 {}
+T {M22 lvt, M23, W 0.42 L 0.5: ready inverter, drives readyb from 0.4 V} 760 1000 0 0 0.2 0.2 {}
+T {M24 W 1 L 0.15: shunt gate low until ready} 1160 960 0 0 0.2 0.2 {}
+T {M21 W 80 L 0.15: tail boost while ov_gate is up} 560 960 0 0 0.2 0.2 {}
+T {M25 W 40 L 0.15: slew-triggered shunt, no DC} -60 1260 0 0 0.2 0.2 {}
+T {C11 14x14 (400 fF), R1 L 1200 (1.2 Mohm): RC 0.48 us holds a fast rise near 1 V/us} 180 1260 0 0 0.2 0.2 {}
+T {wire loads} 580 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=3 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=gnd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gnd}
@@ -90,12 +98,12 @@ C {lab_pin.sym} 20 570 0 0 {name=l55 lab=ib}
 C {lab_pin.sym} -20 600 0 0 {name=l56 lab=ib}
 C {lab_pin.sym} 20 630 0 0 {name=l57 lab=gnd}
 C {lab_pin.sym} 20 600 0 0 {name=l58 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l59 lab=pbias}
 C {lab_pin.sym} 180 600 0 0 {name=l60 lab=ib}
 C {lab_pin.sym} 220 630 0 0 {name=l61 lab=gnd}
 C {lab_pin.sym} 220 600 0 0 {name=l62 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M12 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=M12 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l63 lab=vstore}
 C {lab_pin.sym} 380 600 0 0 {name=l64 lab=pbias}
 C {lab_pin.sym} 420 630 0 0 {name=l65 lab=pbias}
@@ -105,17 +113,17 @@ C {lab_pin.sym} 620 570 0 0 {name=l67 lab=vstore}
 C {lab_pin.sym} 580 600 0 0 {name=l68 lab=readyb}
 C {lab_pin.sym} 620 630 0 0 {name=l69 lab=vsw}
 C {lab_pin.sym} 620 600 0 0 {name=l70 lab=vstore}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M14 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M14 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l71 lab=vsw}
 C {lab_pin.sym} 780 600 0 0 {name=l72 lab=pbias}
 C {lab_pin.sym} 820 630 0 0 {name=l73 lab=tail}
 C {lab_pin.sym} 820 600 0 0 {name=l74 lab=vstore}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=M15 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 600 0 0 {name=M15 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l75 lab=tail}
 C {lab_pin.sym} 980 600 0 0 {name=l76 lab=tap}
 C {lab_pin.sym} 1020 630 0 0 {name=l77 lab=mirror}
 C {lab_pin.sym} 1020 600 0 0 {name=l78 lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M16 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=M16 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l79 lab=tail}
 C {lab_pin.sym} 1180 600 0 0 {name=l80 lab=vref}
 C {lab_pin.sym} 1220 630 0 0 {name=l81 lab=shunt_gate}
@@ -130,25 +138,25 @@ C {lab_pin.sym} 1620 570 0 0 {name=l87 lab=shunt_gate}
 C {lab_pin.sym} 1580 600 0 0 {name=l88 lab=mirror}
 C {lab_pin.sym} 1620 630 0 0 {name=l89 lab=gnd}
 C {lab_pin.sym} 1620 600 0 0 {name=l90 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M19 L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M19 L=0.15 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l91 lab=vstore}
 C {lab_pin.sym} -20 900 0 0 {name=l92 lab=shunt_gate}
 C {lab_pin.sym} 20 930 0 0 {name=l93 lab=gnd}
 C {lab_pin.sym} 20 900 0 0 {name=l94 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C10 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l95 lab=shunt_gate}
 C {lab_pin.sym} 200 930 0 0 {name=l96 lab=vstore}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M20 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M20 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l97 lab=pbias}
 C {lab_pin.sym} 380 900 0 0 {name=l98 lab=shunt_gate}
 C {lab_pin.sym} 420 930 0 0 {name=l99 lab=gnd}
 C {lab_pin.sym} 420 900 0 0 {name=l100 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M21 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M21 L=0.15 W=80 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l101 lab=pbias}
 C {lab_pin.sym} 580 900 0 0 {name=l102 lab=ov_gate}
 C {lab_pin.sym} 620 930 0 0 {name=l103 lab=gnd}
 C {lab_pin.sym} 620 900 0 0 {name=l104 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=M22 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=M22 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l105 lab=vstore}
 C {lab_pin.sym} 780 900 0 0 {name=l106 lab=ready}
 C {lab_pin.sym} 820 930 0 0 {name=l107 lab=readyb}
@@ -163,7 +171,7 @@ C {lab_pin.sym} 1220 870 0 0 {name=l113 lab=shunt_gate}
 C {lab_pin.sym} 1180 900 0 0 {name=l114 lab=readyb}
 C {lab_pin.sym} 1220 930 0 0 {name=l115 lab=gnd}
 C {lab_pin.sym} 1220 900 0 0 {name=l116 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l117 lab=vstore}
 C {lab_pin.sym} -20 1200 0 0 {name=l118 lab=ov_gate}
 C {lab_pin.sym} 20 1230 0 0 {name=l119 lab=gnd}
@@ -171,7 +179,7 @@ C {lab_pin.sym} 20 1200 0 0 {name=l120 lab=gnd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C11 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1170 0 0 {name=l121 lab=ov_gate}
 C {lab_pin.sym} 200 1230 0 0 {name=l122 lab=vstore}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1200 0 0 {name=R1 L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1200 0 0 {name=R1 L=1200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1170 0 0 {name=l123 lab=ov_gate}
 C {lab_pin.sym} 400 1230 0 0 {name=l124 lab=gnd}
 C {lab_pin.sym} 380 1200 0 0 {name=l125 lab=gnd}
