@@ -4,8 +4,9 @@ quiescent: bias, reference, clamp and monitor current at a held storage node
 .param vhold=1.5 vdd=1.5
 
 * HELD NODE
-* up to vhold with en low, over Ua and back to vhold with en high
-vhold vstore 0 pwl(0 0 1u {vhold} 40u {vhold} 41u 1.72 50u 1.72 51u {vhold} 90u {vhold})
+* up to vhold with en low, over Ua and back to vhold with en high. The
+* first ramp is slow, so the divider tap sits at its DC ratio.
+vhold vstore 0 pwl(0 0 200u {vhold} 240u {vhold} 241u 1.72 250u 1.72 251u {vhold} 290u {vhold})
 
 * BLOCKS
 xbias vstore 0 ib_ref ib_clamp ib_mon ready bias
@@ -19,12 +20,12 @@ xtag 0 en 0 tag_load
 .control
 set num_threads=1
 save i(vhold) v(en) v(vstore)
-tran 5n 90u 0 20n uic
+tran 5n 290u 0 20n uic
 
-meas tran i_low avg i(vhold) from=30u to=40u
-meas tran i_high avg i(vhold) from=80u to=90u
-meas tran en_low avg v(en) from=30u to=40u
-meas tran en_high avg v(en) from=80u to=90u
+meas tran i_low avg i(vhold) from=230u to=240u
+meas tran i_high avg i(vhold) from=280u to=290u
+meas tran en_low avg v(en) from=230u to=240u
+meas tran en_high avg v(en) from=280u to=290u
 let iq_low = -i_low*1e9
 let iq_high = -i_high*1e9
 let iq = iq_low

@@ -29,6 +29,8 @@ d.append(mos('pfet',P,'MR1',0.42,0.5,'yb','y','vstore','vstore','ready inverter'
 d.append(mos('nfet',NL,'MR2',0.42,0.5,'yb','y','gnd','gnd','lvt, trips near 0.4 V'))
 d.append(mos('pfet',P,'MR3',0.84,0.15,'ready','yb','vstore','vstore','ready driver'))
 d.append(mos('nfet',N,'MR4',0.42,0.15,'ready','yb','gnd','gnd','ready driver'))
+# ready delay
+d.append(mim('CY',6,6,'y','gnd','77 fF holds ready about 1 us after the kick, while vref comes back from its start-up overshoot'))
 # wire loads
 d.append(capa('CW1','5f','pg','gnd','wire load'))
 d.append(capa('CW2','3f','na','gnd','wire load'))

@@ -147,22 +147,26 @@ C {lab_pin.sym} 820 900 0 0 {name=l92 lab=gnd}
 C {lab_pin.sym} 820 870 0 0 {name=l93 lab=ready}
 C {lab_pin.sym} 820 930 0 0 {name=l94 lab=gnd}
 T {ready driver} 840 840 0 0 0.2 0.2 {}
-C {capa.sym} 1200 900 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1200 870 0 0 {name=l95 lab=pg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CY model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l95 lab=y}
 C {lab_pin.sym} 1200 930 0 0 {name=l96 lab=gnd}
-T {wire load} 1240 840 0 0 0.2 0.2 {}
-C {capa.sym} 1600 900 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1600 870 0 0 {name=l97 lab=na}
+T {77 fF holds ready about 1 us after the kick, while vref comes back from its start-up overshoot} 1240 840 0 0 0.2 0.2 {}
+C {capa.sym} 1600 900 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1600 870 0 0 {name=l97 lab=pg}
 C {lab_pin.sym} 1600 930 0 0 {name=l98 lab=gnd}
 T {wire load} 1640 840 0 0 0.2 0.2 {}
-C {capa.sym} 2000 900 0 0 {name=CW3 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 2000 870 0 0 {name=l99 lab=ready}
+C {capa.sym} 2000 900 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2000 870 0 0 {name=l99 lab=na}
 C {lab_pin.sym} 2000 930 0 0 {name=l100 lab=gnd}
 T {wire load} 2040 840 0 0 0.2 0.2 {}
-C {capa.sym} 2400 900 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2400 870 0 0 {name=l101 lab=y}
+C {capa.sym} 2400 900 0 0 {name=CW3 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 2400 870 0 0 {name=l101 lab=ready}
 C {lab_pin.sym} 2400 930 0 0 {name=l102 lab=gnd}
 T {wire load} 2440 840 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 0 1170 0 0 {name=l103 lab=y}
+C {lab_pin.sym} 0 1230 0 0 {name=l104 lab=gnd}
+T {wire load} 40 1140 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=ib_ref}

@@ -6,10 +6,10 @@ S {}
 E {}
 T {M1-M9 lvt W 1 L 3, one well each: nine equal drops put the tap at 2/9, tens of pA} 0 -120 0 0 0.2 0.2 {}
 T {C1-C2 over C3-C9, 10x10 units: same 2/9 ratio, so the tap follows fast edges} 0 200 0 0 0.2 0.2 {}
-T {M10 W 2, M11 W 1, L 4: half of ib into the tail mirror, for idle draw} 0 660 0 0 0.2 0.2 {}
-T {M12 lvt W 2 L 4: diode of the tail mirror} 380 660 0 0 0.2 0.2 {}
+T {M10 W 1, M11 W 0.5, L 1: half of ib into the tail mirror, for idle draw, small gates so ib settles in 0.5 us} 0 660 0 0 0.2 0.2 {}
+T {M12 lvt W 0.5 L 1: diode of the tail mirror, small gates so pbias follows a fast ramp} 380 660 0 0 0.2 0.2 {}
 T {M13 W 1 L 0.15: tail off until ready} 580 660 0 0 0.2 0.2 {}
-T {M14 lvt W 2 L 4: tail, half of ib, runs from 0.6 V} 780 660 0 0 0.2 0.2 {}
+T {M14 lvt W 0.5 L 1: tail, half of ib, runs from 0.6 V} 780 660 0 0 0.2 0.2 {}
 T {M15, M16 lvt W 4 L 2: pair works from 1.0 V, area for offset} 980 660 0 0 0.2 0.2 {}
 T {M17, M18 W 2 L 2: mirror load} 1380 660 0 0 0.2 0.2 {}
 T {M19 W 60 L 0.15: 2.2 mA to 7.8 mA at 1.95 V, small gate swing in an overload} -60 960 0 0 0.2 0.2 {}
@@ -93,17 +93,17 @@ C {lab_pin.sym} 1400 330 0 0 {name=l52 lab=gnd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=C9 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l53 lab=tap}
 C {lab_pin.sym} 1600 330 0 0 {name=l54 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l55 lab=ib}
 C {lab_pin.sym} -20 600 0 0 {name=l56 lab=ib}
 C {lab_pin.sym} 20 630 0 0 {name=l57 lab=gnd}
 C {lab_pin.sym} 20 600 0 0 {name=l58 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l59 lab=pbias}
 C {lab_pin.sym} 180 600 0 0 {name=l60 lab=ib}
 C {lab_pin.sym} 220 630 0 0 {name=l61 lab=gnd}
 C {lab_pin.sym} 220 600 0 0 {name=l62 lab=gnd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=M12 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=M12 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l63 lab=vstore}
 C {lab_pin.sym} 380 600 0 0 {name=l64 lab=pbias}
 C {lab_pin.sym} 420 630 0 0 {name=l65 lab=pbias}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 620 570 0 0 {name=l67 lab=vstore}
 C {lab_pin.sym} 580 600 0 0 {name=l68 lab=readyb}
 C {lab_pin.sym} 620 630 0 0 {name=l69 lab=vsw}
 C {lab_pin.sym} 620 600 0 0 {name=l70 lab=vstore}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M14 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M14 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l71 lab=vsw}
 C {lab_pin.sym} 780 600 0 0 {name=l72 lab=pbias}
 C {lab_pin.sym} 820 630 0 0 {name=l73 lab=tail}

@@ -191,31 +191,31 @@ C {lab_pin.sym} 420 900 0 0 {name=l120 lab=vstore}
 C {lab_pin.sym} 420 870 0 0 {name=l121 lab=vstore}
 C {lab_pin.sym} 420 930 0 0 {name=l122 lab=top}
 T {shorts 3 top diodes while en is high, tap 7/25} 440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MB1 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MB1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 900 0 0 {name=l123 lab=ib}
 C {lab_pin.sym} 820 900 0 0 {name=l124 lab=gnd}
 C {lab_pin.sym} 820 870 0 0 {name=l125 lab=ib}
 C {lab_pin.sym} 820 930 0 0 {name=l126 lab=gnd}
-T {receives ib_mon} 840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MB2 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {receives ib_mon, small gates so ib settles in 0.5 us} 840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MB2 L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l127 lab=ib}
 C {lab_pin.sym} 1220 900 0 0 {name=l128 lab=gnd}
 C {lab_pin.sym} 1220 870 0 0 {name=l129 lab=pbias}
 C {lab_pin.sym} 1220 930 0 0 {name=l130 lab=gnd}
-T {1:1 into the PMOS diode} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 900 0 0 {name=MB3 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2:1 into the PMOS diode, so pbias keeps up with a 0.5 V/us ramp} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 900 0 0 {name=MB3 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l131 lab=pbias}
 C {lab_pin.sym} 1620 900 0 0 {name=l132 lab=vstore}
 C {lab_pin.sym} 1620 870 0 0 {name=l133 lab=vstore}
 C {lab_pin.sym} 1620 930 0 0 {name=l134 lab=pbias}
-T {PMOS bias diode} 1640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MT1 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS bias diode, 2 units, small gates on pbias} 1640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MT1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 900 0 0 {name=l135 lab=pbias}
 C {lab_pin.sym} 2020 900 0 0 {name=l136 lab=vstore}
 C {lab_pin.sym} 2020 870 0 0 {name=l137 lab=vstore}
 C {lab_pin.sym} 2020 930 0 0 {name=l138 lab=tail}
 T {tail, 1 unit} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 900 0 0 {name=MT2 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 900 0 0 {name=MT2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 900 0 0 {name=l139 lab=pbias}
 C {lab_pin.sym} 2420 900 0 0 {name=l140 lab=vstore}
 C {lab_pin.sym} 2420 870 0 0 {name=l141 lab=vstore}
@@ -239,31 +239,31 @@ C {lab_pin.sym} 3620 900 0 0 {name=l152 lab=tail}
 C {lab_pin.sym} 3620 870 0 0 {name=l153 lab=tail}
 C {lab_pin.sym} 3620 930 0 0 {name=l154 lab=out1}
 T {input pair, out1 starts high, which reads as below Ua} 3640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=ML1 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=ML1 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l155 lab=mirror}
 C {lab_pin.sym} 20 1200 0 0 {name=l156 lab=gnd}
 C {lab_pin.sym} 20 1170 0 0 {name=l157 lab=mirror}
 C {lab_pin.sym} 20 1230 0 0 {name=l158 lab=gnd}
-T {mirror load} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=ML2 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror load, L 2 keeps the mirror pole under 1 us} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=ML2 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1200 0 0 {name=l159 lab=mirror}
 C {lab_pin.sym} 420 1200 0 0 {name=l160 lab=gnd}
 C {lab_pin.sym} 420 1170 0 0 {name=l161 lab=out1}
 C {lab_pin.sym} 420 1230 0 0 {name=l162 lab=gnd}
 T {mirror load} 440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MC1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MC1 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 1200 0 0 {name=l163 lab=out1}
 C {lab_pin.sym} 820 1200 0 0 {name=l164 lab=gnd}
 C {lab_pin.sym} 820 1170 0 0 {name=l165 lab=out2}
 C {lab_pin.sym} 820 1230 0 0 {name=l166 lab=gnd}
-T {second stage} 840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MC2 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {second stage, small gate on out1} 840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MC2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1200 0 0 {name=l167 lab=pbias}
 C {lab_pin.sym} 1220 1200 0 0 {name=l168 lab=vstore}
 C {lab_pin.sym} 1220 1170 0 0 {name=l169 lab=vstore}
 C {lab_pin.sym} 1220 1230 0 0 {name=l170 lab=out2}
-T {second stage load, 1 unit} 1240 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MC3 L=2 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {second stage load, 2 units, slews out2 near 1.5 V/us} 1240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MC3 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1200 0 0 {name=l171 lab=pbias}
 C {lab_pin.sym} 1620 1200 0 0 {name=l172 lab=vstore}
 C {lab_pin.sym} 1620 1170 0 0 {name=l173 lab=vstore}
@@ -275,82 +275,88 @@ C {lab_pin.sym} 2020 1200 0 0 {name=l176 lab=vstore}
 C {lab_pin.sym} 2020 1170 0 0 {name=l177 lab=boost2}
 C {lab_pin.sym} 2020 1230 0 0 {name=l178 lab=out2}
 T {boost switch} 2040 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MV1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 1200 0 0 {name=l179 lab=out2}
-C {lab_pin.sym} 2420 1200 0 0 {name=l180 lab=vstore}
-C {lab_pin.sym} 2420 1170 0 0 {name=l181 lab=vstore}
-C {lab_pin.sym} 2420 1230 0 0 {name=l182 lab=below}
-T {below Ua when high} 2440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MV2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MRS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1200 0 0 {name=l179 lab=readyb}
+C {lab_pin.sym} 2420 1200 0 0 {name=l180 lab=gnd}
+C {lab_pin.sym} 2420 1170 0 0 {name=l181 lab=out2}
+C {lab_pin.sym} 2420 1230 0 0 {name=l182 lab=gnd}
+T {holds out2 low until ready, so the first decision starts from below Ua} 2440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MV1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 1200 0 0 {name=l183 lab=out2}
-C {lab_pin.sym} 2820 1200 0 0 {name=l184 lab=gnd}
-C {lab_pin.sym} 2820 1170 0 0 {name=l185 lab=below}
-C {lab_pin.sym} 2820 1230 0 0 {name=l186 lab=gnd}
-T {below inverter} 2840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3180 1200 0 0 {name=l187 lab=ready}
-C {lab_pin.sym} 3220 1200 0 0 {name=l188 lab=vstore}
-C {lab_pin.sym} 3220 1170 0 0 {name=l189 lab=vstore}
-C {lab_pin.sym} 3220 1230 0 0 {name=l190 lab=readyb}
-T {ready inverter} 3240 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1200 0 0 {name=l184 lab=vstore}
+C {lab_pin.sym} 2820 1170 0 0 {name=l185 lab=vstore}
+C {lab_pin.sym} 2820 1230 0 0 {name=l186 lab=below}
+T {below Ua when high} 2840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=MV2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 1200 0 0 {name=l187 lab=out2}
+C {lab_pin.sym} 3220 1200 0 0 {name=l188 lab=gnd}
+C {lab_pin.sym} 3220 1170 0 0 {name=l189 lab=below}
+C {lab_pin.sym} 3220 1230 0 0 {name=l190 lab=gnd}
+T {below inverter} 3240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3580 1200 0 0 {name=l191 lab=ready}
-C {lab_pin.sym} 3620 1200 0 0 {name=l192 lab=gnd}
-C {lab_pin.sym} 3620 1170 0 0 {name=l193 lab=readyb}
-C {lab_pin.sym} 3620 1230 0 0 {name=l194 lab=gnd}
+C {lab_pin.sym} 3620 1200 0 0 {name=l192 lab=vstore}
+C {lab_pin.sym} 3620 1170 0 0 {name=l193 lab=vstore}
+C {lab_pin.sym} 3620 1230 0 0 {name=l194 lab=readyb}
 T {ready inverter} 3640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1500 0 0 {name=l195 lab=below}
-C {lab_pin.sym} 20 1500 0 0 {name=l196 lab=vstore}
-C {lab_pin.sym} 20 1470 0 0 {name=l197 lab=vstore}
-C {lab_pin.sym} 20 1530 0 0 {name=l198 lab=nor}
-T {NOR pull-up} 40 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1500 0 0 {name=l199 lab=readyb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=l195 lab=ready}
+C {lab_pin.sym} 20 1500 0 0 {name=l196 lab=gnd}
+C {lab_pin.sym} 20 1470 0 0 {name=l197 lab=readyb}
+C {lab_pin.sym} 20 1530 0 0 {name=l198 lab=gnd}
+T {ready inverter} 40 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1500 0 0 {name=l199 lab=below}
 C {lab_pin.sym} 420 1500 0 0 {name=l200 lab=vstore}
-C {lab_pin.sym} 420 1470 0 0 {name=l201 lab=nor}
-C {lab_pin.sym} 420 1530 0 0 {name=l202 lab=en}
+C {lab_pin.sym} 420 1470 0 0 {name=l201 lab=vstore}
+C {lab_pin.sym} 420 1530 0 0 {name=l202 lab=nor}
 T {NOR pull-up} 440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1500 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1500 0 0 {name=l203 lab=below}
-C {lab_pin.sym} 820 1500 0 0 {name=l204 lab=gnd}
-C {lab_pin.sym} 820 1470 0 0 {name=l205 lab=en}
-C {lab_pin.sym} 820 1530 0 0 {name=l206 lab=gnd}
-T {lvt pull-downs win below 0.4 V} 840 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 1500 0 0 {name=l207 lab=readyb}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1500 0 0 {name=l203 lab=readyb}
+C {lab_pin.sym} 820 1500 0 0 {name=l204 lab=vstore}
+C {lab_pin.sym} 820 1470 0 0 {name=l205 lab=nor}
+C {lab_pin.sym} 820 1530 0 0 {name=l206 lab=en}
+T {NOR pull-up} 840 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1500 0 0 {name=l207 lab=below}
 C {lab_pin.sym} 1220 1500 0 0 {name=l208 lab=gnd}
 C {lab_pin.sym} 1220 1470 0 0 {name=l209 lab=en}
 C {lab_pin.sym} 1220 1530 0 0 {name=l210 lab=gnd}
-T {holds en low until ready} 1240 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 1500 0 0 {name=l211 lab=en}
-C {lab_pin.sym} 1620 1500 0 0 {name=l212 lab=vstore}
-C {lab_pin.sym} 1620 1470 0 0 {name=l213 lab=vstore}
-C {lab_pin.sym} 1620 1530 0 0 {name=l214 lab=enb}
-T {enb for the tap short and the boosts} 1640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt pull-downs win below 0.4 V} 1240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1500 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1500 0 0 {name=l211 lab=readyb}
+C {lab_pin.sym} 1620 1500 0 0 {name=l212 lab=gnd}
+C {lab_pin.sym} 1620 1470 0 0 {name=l213 lab=en}
+C {lab_pin.sym} 1620 1530 0 0 {name=l214 lab=gnd}
+T {holds en low until ready} 1640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1500 0 0 {name=l215 lab=en}
-C {lab_pin.sym} 2020 1500 0 0 {name=l216 lab=gnd}
-C {lab_pin.sym} 2020 1470 0 0 {name=l217 lab=enb}
-C {lab_pin.sym} 2020 1530 0 0 {name=l218 lab=gnd}
+C {lab_pin.sym} 2020 1500 0 0 {name=l216 lab=vstore}
+C {lab_pin.sym} 2020 1470 0 0 {name=l217 lab=vstore}
+C {lab_pin.sym} 2020 1530 0 0 {name=l218 lab=enb}
 T {enb for the tap short and the boosts} 2040 1440 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1500 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2400 1470 0 0 {name=l219 lab=inp}
-C {lab_pin.sym} 2400 1530 0 0 {name=l220 lab=gnd}
-T {wire load} 2440 1440 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1500 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2800 1470 0 0 {name=l221 lab=out1}
-C {lab_pin.sym} 2800 1530 0 0 {name=l222 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1500 0 0 {name=l219 lab=en}
+C {lab_pin.sym} 2420 1500 0 0 {name=l220 lab=gnd}
+C {lab_pin.sym} 2420 1470 0 0 {name=l221 lab=enb}
+C {lab_pin.sym} 2420 1530 0 0 {name=l222 lab=gnd}
+T {enb for the tap short and the boosts} 2440 1440 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1500 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2800 1470 0 0 {name=l223 lab=inp}
+C {lab_pin.sym} 2800 1530 0 0 {name=l224 lab=gnd}
 T {wire load} 2840 1440 0 0 0.2 0.2 {}
-C {capa.sym} 3200 1500 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 3200 1470 0 0 {name=l223 lab=out2}
-C {lab_pin.sym} 3200 1530 0 0 {name=l224 lab=gnd}
+C {capa.sym} 3200 1500 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 3200 1470 0 0 {name=l225 lab=out1}
+C {lab_pin.sym} 3200 1530 0 0 {name=l226 lab=gnd}
 T {wire load} 3240 1440 0 0 0.2 0.2 {}
-C {capa.sym} 3600 1500 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 3600 1470 0 0 {name=l225 lab=en}
-C {lab_pin.sym} 3600 1530 0 0 {name=l226 lab=gnd}
+C {capa.sym} 3600 1500 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 3600 1470 0 0 {name=l227 lab=out2}
+C {lab_pin.sym} 3600 1530 0 0 {name=l228 lab=gnd}
 T {wire load} 3640 1440 0 0 0.2 0.2 {}
+C {capa.sym} 0 1800 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 0 1770 0 0 {name=l229 lab=en}
+C {lab_pin.sym} 0 1830 0 0 {name=l230 lab=gnd}
+T {wire load} 40 1740 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=ib}
