@@ -29,8 +29,8 @@ d.append(mos('nfet',N,'ML1',1,2,'mirror','mirror','gnd','gnd','mirror load, L 2 
 d.append(mos('nfet',N,'ML2',1,2,'out1','mirror','gnd','gnd','mirror load'))
 # second stage
 d.append(mos('nfet',N,'MC1',0.5,0.5,'out2','out1','gnd','gnd','second stage, small gate on out1'))
-d.append(mos('pfet',PL,'MC2',0.42,1,'out2','pbias','vstore','vstore','second stage load, half a unit, L 1 keeps its leakage under MC1 at ff_hot'))
-d.append(mos('pfet',PL,'MC3',0.84,1,'boost2','pbias','vstore','vstore','second stage boost, 1 unit'))
+d.append(mos('pfet',PL,'MC2',0.84,0.5,'out2','pbias','vstore','vstore','second stage load, 2 units, slews out2 near 1.5 V/us'))
+d.append(mos('pfet',PL,'MC3',0.84,0.5,'boost2','pbias','vstore','vstore','second stage boost, 2 units'))
 d.append(mos('pfet',P,'MC4',1,0.15,'out2','enb','boost2','vstore','boost switch'))
 # output: en = NOR(below, readyb)
 d.append(mos('nfet',N,'MRS',0.42,0.5,'out2','readyb','gnd','gnd','holds out2 low until ready, so the first decision starts from below Ua'))

@@ -257,18 +257,18 @@ C {lab_pin.sym} 820 1200 0 0 {name=l164 lab=gnd}
 C {lab_pin.sym} 820 1170 0 0 {name=l165 lab=out2}
 C {lab_pin.sym} 820 1230 0 0 {name=l166 lab=gnd}
 T {second stage, small gate on out1} 840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MC2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MC2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1200 0 0 {name=l167 lab=pbias}
 C {lab_pin.sym} 1220 1200 0 0 {name=l168 lab=vstore}
 C {lab_pin.sym} 1220 1170 0 0 {name=l169 lab=vstore}
 C {lab_pin.sym} 1220 1230 0 0 {name=l170 lab=out2}
-T {second stage load, half a unit, L 1 keeps its leakage under MC1 at ff_hot} 1240 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MC3 L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {second stage load, 2 units, slews out2 near 1.5 V/us} 1240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MC3 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1200 0 0 {name=l171 lab=pbias}
 C {lab_pin.sym} 1620 1200 0 0 {name=l172 lab=vstore}
 C {lab_pin.sym} 1620 1170 0 0 {name=l173 lab=vstore}
 C {lab_pin.sym} 1620 1230 0 0 {name=l174 lab=boost2}
-T {second stage boost, 1 unit} 1640 1140 0 0 0.2 0.2 {}
+T {second stage boost, 2 units} 1640 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MC4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1200 0 0 {name=l175 lab=enb}
 C {lab_pin.sym} 2020 1200 0 0 {name=l176 lab=vstore}

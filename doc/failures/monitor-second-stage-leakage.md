@@ -1,0 +1,13 @@
+# Monitor: second-stage load leaks at ff_hot
+
+## What failed
+
+After the bias-line fix (monitor-bias-lines-on-a-ramp.md) the sign-off run gave Ua as low as 0.80 V and early_en_v up to 1.02 V in the ff_hot mismatch samples of the monitor bench. The nominal ff_hot run gave early_en_v = 0.58 V.
+
+## Cause
+
+The second-stage load and its boost were W 0.84 um at L 0.5 um. At ff_hot and a low storage node, before the first stage has current, their leakage outweighs the NMOS that pulls out2 low, so out2 rises and en follows it.
+
+## Attempt
+
+With the loads at L 1 um (W 0.42 um and 0.84 um), the monitor bench met ua, enable_low and hysteresis at every corner with 30 samples. The second stage then had a quarter of the current, and in top_start en rose only at 8.0 us (1.82 V) at tt and never at ss_cold. We kept the L 0.5 um loads, so the whole harvester keeps its cold start, and listed ua and enable_low in signoff/pending. A pull-down on out2 that holds until the first stage has current would meet both, and is not built yet.
