@@ -10,4 +10,4 @@ The kick drives the core to about 7 times its final current for a few hundred na
 
 ## Fix
 
-A 77 fF MIM capacitor on the delay node holds ready about 1 us after the kick. The delay scales with the core current, so it follows the recovery of vref over the corners. The project row ready_delay (0.5 us after wake-up) is now missed and is listed in signoff/pending. A kick that does not overdrive the core would remove the overshoot itself, and is not built yet.
+A 77 fF MIM capacitor on the delay node holds ready back. In ref_start (schematic) ready now comes 0.72 us after wake-up at tt and 1.13 us at ss_cold. The delay scales with the core current, so it follows the recovery of vref over the corners. The project row ready_delay (0.5 us after wake-up) is now missed and is listed in signoff/pending. A kick that does not overdrive the core would remove the overshoot itself, and is not built yet.

@@ -17,3 +17,5 @@ The blocks' own DC current (bias, vref, monitor) was 0.1 uA to 0.2 uA of the 4.5
 ## Fix
 
 Cst now serves as the stage-8 hold capacitor, and h1 to h7 have 250 fF hold capacitors. The ripple on each h_i stays below 8 mV (1.8 fC per RF period). With the multiplier alone into 0.7 pF of block load, the time to 1.5 V fell from 4.18 us to 3.94 us (scratch runs at tt). The match was retuned on the new netlist. mult at 1.65 V then gave 4.51 uA at tt and 3.00 uA at ss_cold.
+
+The row is still missed. In the sign-off run the first enable at tt came at 4.82 us, because en now follows the tap about 0.4 us after it crosses vref (monitor-bias-lines-on-a-ramp.md). It stays in signoff/pending.

@@ -1,0 +1,80 @@
+# RF-to-DC energy harvester for SKY130
+
+This is the energy harvester of a passive 2.45 GHz sensor tag, as hard IP on SKY130. An off-chip L-match drives an eight-stage Dickson multiplier of diode-connected pfet_01v8, each with its n-well tied to its own drain, so the forward drop is the same in every stage. The multiplier charges a 10 pF MIM storage capacitor (vstore), which supplies every other block: a nanoamp beta-multiplier bias, a two-flavour subthreshold voltage reference, a shunt clamp near 1.80 V and a hysteretic monitor that enables the tag load at Ua and releases it at Umin.
+
+```
+ 50 ohm    +-------+  rf   +------------+ vstore
+ source ---| match |-------| multiplier |----+----------+----------+-----> tag supply
+ (board)   +-------+       | Cst 10 pF  |    |          |          |
+   pad, ESD, bond 100 fF   +------------+ +------+  +-------+  +-------+
+                                          | bias |->| vref  |  | clamp |
+                                          +------+  +-------+  +-------+
+                                           ready, ib    | vref     ^
+                                              |         +----------+
+                                              v         v
+                                            +-------------+
+                                            |   monitor   |-----> en
+                                            +-------------+
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| rf | in | RF input after the match, 2.45 GHz |
+| vstore | inout | Storage node, 1.1 V to 1.95 V, supply of every block and of the tag |
+| en | out | Tag load enable, CMOS level referred to vstore |
+| gnd | | Ground and substrate |
+
+The match is a board part outside the drawn core. Its subcircuit also holds the 100 fF pad, ESD and bond capacitance at rf, so the tuning and every RF bench see it.
+
+## Results at tt
+
+All figures below are schematic (no layout exists yet) and come from the CI sign-off run of 2026-12-25 on a clean clone (`signoff run signoff/harvester.toml`), tt corner, each from the bench named.
+
+| Figure | Bench | tt | Limit |
+|---|---|---|---|
+| First enable after a cold start at -10 dBm, tag load | top_start t_enable_us | 4.82 us | at most 4 us (missed) |
+| vstore at the first enable | top_start v_enable_v | 1.72 V | 1.35 V to 1.65 V (missed) |
+| Lowest vstore after the first enable | top_start v_low_v | 1.31 V | at least 1.1 V |
+| Highest vstore in the cold start | top_start v_high_v | 1.72 V | at most 1.95 V |
+| Highest vstore, and lowest over the last 5 us, tag idle | top_hold v_store_v | 1.98 V, 1.78 V | 1.65 V to 1.95 V (highest missed) |
+| Multiplier output into 1.65 V at -10 dBm | mult iout_ua | 4.51 uA (3.00 uA at ss_cold) | at least 3 uA |
+| Power into rf, available power | mult pin_uw, pavail_uw | 55.4 uW, 100.1 uW | |
+| Stage-8 over stage-1 increment, -15 dBm, 1.0 V | mult stage_ratio | 1.00 | at least 0.8 |
+| Conversion efficiency at the best held output | pce pce_pct | 8.5 % at 1.95 V | at least 25 % (stretch, missed) |
+| Clamp draw at 1.65 V, 30 samples | clamp_draw idraw_na | 4.3 nA to 25.7 nA | at most 100 nA |
+| Clamp current over multiplier output at 1.95 V, -2 dBm | clamp_sink sink_ratio | 289 | at least 1 |
+| Clamp loop phase margin at -10 and -2 dBm | clamp_loop pm_deg | 97 deg, 107 deg | at least 45 deg |
+| Load-step overshoot at -10 and -2 dBm | clamp_loop step_overshoot_pct | 0.39 %, 0.37 % | at most 25 % |
+| Ua and Umin on a 1 V/ms ramp | monitor ua_v, umin_v | 1.511 V, 1.317 V | Ua 1.35 V to 1.65 V |
+| Hysteresis | monitor hyst_mv | 194 mV | 150 mV to 250 mV |
+| Quiescent current at 1.5 V | quiescent iq_na | 174 nA | at most 200 nA |
+| Reference settling, ready after wake-up | ref_start t_settle_us, t_ready_us | 2.34 us, 0.72 us | 3 us, 0.5 us (ready missed) |
+| vref, 30 samples | vref_spread vref_v | 0.365 V to 0.414 V | 0.3805 V to 0.4001 V (missed) |
+| Peak in a -2 dBm start, and in a -10 to -2 dBm step | overload v_peak_v | 1.93 V, 1.78 V | at most 1.95 V |
+| Lowest vstore with RF off and the tag load | service v_low_v | 0.68 V | at least 1.1 V (missed) |
+
+## Open items
+
+This is a first cut on transistors. The multiplier is not drawn yet, so every figure comes from the schematic, and the real-number model is not built. The cold start at tt misses its 4 us (main_cold_start), the first enable lands outside 1.35 V to 1.65 V at some corners, the clamp lets the node pass 1.95 V in a -2 dBm start, the release with RF off comes too late, and the reference spreads more than 2.5 %. Each of these stands in signoff/pending with its figure and cause, and doc/failures/ holds the notes on what was tried.
+
+## Set-up and use
+
+The project needs the SKY130 PDK under PDK_ROOT (default /opt/pdk), xschem, ngspice, python3 and the sign-off command `signoff`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
+
+```
+make tt      # netlists every cell and runs the whole harvester at tt, printing its figures
+make test    # tests of the project's scripts
+```
+
+`.ci/run` does what CI does: it installs what it uses, builds the netlists, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| xschem/ | Leaf cells: multiplier, bias, vref, clamp, monitor |
+| spice/ | Upper level (harvester.spice, hand-written) and the match (match.spice, written by scripts/tune_match.py) |
+| benches/ | ngspice testbenches and the test tag load |
+| scripts/ | Match tuning and the clamp loop-gain bench |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Design review and notes on design failures |
