@@ -13,3 +13,5 @@ The core used K = 2, so its operating point rests on only n UT ln 2, about 23 mV
 MN2 is W = 4 um, so K = 4 and 47 mV sits across the resistor. The resistor stays at two segments to keep its RC small, so the core runs at about 15 nA at tt. ib_clamp and ib_mon are taken at about half of that (L = 2 um) to hold the quiescent current at 143 nA.
 
 Note that the sample was found only in signoff's own runs. ngspice started without signoff's start-up file (ngbehavior=hsa) gave a different result for the same deck and seed.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

@@ -19,3 +19,5 @@ Three things added up:
 - The start-up compares a PMOS copy of the core current with an NMOS copy. While the PMOS side leads, a long-L PMOS injects into na and a second one precharges ib_ref. The injection stops as soon as the NMOS copy wins, so the overshoot is bounded.
 
 ref_start now prints t_settle_us of 2.84 (tt) and 2.47 (ff_hot). At ss_cold it prints 6.39, which still misses. There ib_ref needs 6.25 us and vref 6.39 us to stay inside 2 %, both on a slow tail after the kick, and the cause is not found yet.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

@@ -14,3 +14,5 @@ At ss_cold the core currents during the ramp are below 1 nA, so every sense node
 ## Fix
 
 The inverter on z has a weak pull-up (pfet_01v8, L = 4 um) and an lvt pull-down, so it trips near 0.35 V. The start-up now fires at 0.7 us to 0.8 us at ss_cold. L = 8 um made the trip lower still, but zb then rose so slowly that the kick lasted 0.3 us too long and ready came 0.59 us after wake-up.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

@@ -11,3 +11,5 @@ In regulation the shunt gate sits near 0.5 V. There M20 already conducts about 2
 ## Fix
 
 M20 is back to W 0.42 um L 1 um, a weak boost that adds nanoamps in regulation. The fast slewing in an overload comes from M21, which is driven by the slew-triggered ov_gate and is off in regulation. clamp_loop at tt then gives pm_deg = 100.7 and step_overshoot_pct = 0.39 at -10 dBm, and pm_deg = 109.6 at -2 dBm.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

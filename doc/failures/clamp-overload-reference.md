@@ -19,3 +19,5 @@ The clamp compares its tap with vref, and vref does not hold its value while the
 ## Fix
 
 None in the clamp yet. The reference has to stay within a few percent of its settled value while its supply rises at 1 V/us, or the clamp needs a voltage-triggered backstop that does not depend on vref. The overload_peak row stays missed until one of the two is in place.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

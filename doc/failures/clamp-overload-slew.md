@@ -15,3 +15,5 @@ At 1.2 V/us the coupled gate of M25 reached only 0.48 V, where M25 takes about 3
 - M19 is now W 60 um, so the gate needs less swing, and the Miller capacitor C10 is 5x5 um.
 
 The same deck now peaks at 1.872 V (tt) and 1.914 V (ss_cold). An intermediate version with the same overvoltage path and M21 W 80 L 0.15 peaked at 1.803 V at ff_hot.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

@@ -11,3 +11,5 @@ ready is inverted inside the clamp to drive the hold-down switch M24. The invert
 ## Fix
 
 M22 is now a pfet_01v8_lvt of the same size. In the design deck with a bench reference of 0.40 V in place of the vref cell, at ss_cold, the gate is below 2 mV from a storage node of 0.82 V until ready rises, and the start peaks at 1.914 V instead of 1.924 V. Below about 0.6 V the gate still follows the node through the Miller capacitor, to at most 0.37 V, where the shunt at ss_cold conducts a few tens of nanoamps.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

@@ -14,3 +14,5 @@ On the 1 V/ms ramp the bias core starts by itself without a kick, so nothing cle
 - The NOR pull-downs are lvt (W = 1 um, L = 0.5 um) and the pull-ups L = 0.5 um, so en stays low in weak inversion.
 
 early_en_v is now 0.079 V at tt, 0.108 V at ss_cold and 0.039 V at ff_hot. With mismatch at ff_hot it reached 0.195 V in one sample, close to the 0.2 V limit.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

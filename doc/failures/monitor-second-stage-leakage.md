@@ -11,3 +11,5 @@ The second-stage load and its boost were W 0.84 um at L 0.5 um. At ff_hot and a 
 ## Attempt
 
 With the loads at L 1 um (W 0.42 um and 0.84 um), the monitor bench met ua, enable_low and hysteresis at every corner with 30 samples. The second stage then had a quarter of the current, and in top_start en rose only at 8.0 us (1.82 V) at tt and never at ss_cold. We kept the L 0.5 um loads, so the whole harvester keeps its cold start, and listed ua and enable_low in signoff/pending. A pull-down on out2 that holds until the first stage has current would meet both, and is not built yet.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

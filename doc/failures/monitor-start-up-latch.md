@@ -11,3 +11,5 @@ The first stage took about 1 us to charge its mirror node after the bias woke. W
 ## Fix
 
 The input pair was swapped: vref drives the diode side of the mirror and the tap drives the output side. An unsettled first stage now reads "below Ua", and an inverter after the second stage restores the polarity. The quiescent bench now gives en at 0 V in the low phase and iq_na = 143 with the present clamp.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

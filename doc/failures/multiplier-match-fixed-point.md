@@ -19,3 +19,5 @@ The multiplier's input resistance rises steeply as its drive falls. A conjugate 
 ## Fix
 
 scripts/tune_match.py keeps the conjugate iteration as a start, then searches for the match that gives the most current into the held node at the same tuning point (-15 dBm, tt, 1.65 V). It first scans the resistance that the match is designed for in each L-match topology, then refines the best topology, then refines the two element values. Every trial is a transient of the kit's tt models with the built netlist. With W 6 um diodes the search found series L 23.2 nH and shunt C 1.90 pF at the antenna, and the mult bench gave 4.58 uA (tt), 2.85 uA (ss_cold) and 6.81 uA (ff_hot). The remaining shortfall at ss_cold is in multiplier-ss-cold-output.md.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.

@@ -29,3 +29,5 @@ The output follower runs at 2 units. With the real clamp and monitor on vref, th
 - vref_spread prints 0.3903 V at tt, 0.3729 V at ss_cold (-4.5 %) and 0.4086 V at ff_hot (+4.7 %), outside 2.5 %. With 30 samples the sigma is 7 mV to 8 mV and the values run from 0.346 V to 0.425 V. The spread follows the bias current, which changes by a factor of 3 between ss_cold and ff_hot.
 - ref_start still takes 6.4 us at ss_cold.
 - A bulk on ground for the output follower removed the push but cost 56 mV of vref and gave 3.5 us at ss_cold, so it was not kept.
+
+Every figure in this note is from the schematic, in runs of `signoff sim signoff/harvester.toml` or scratch ngspice decks made while the cell stood as described, not from the sign-off run.
