@@ -19,3 +19,23 @@ The blocks' own DC current (bias, vref, monitor) was 0.1 uA to 0.2 uA of the 4.5
 Cst now serves as the stage-8 hold capacitor, and h1 to h7 have 250 fF hold capacitors. The ripple on each h_i stays below 8 mV (1.8 fC per RF period). With the multiplier alone into 0.7 pF of block load, the time to 1.5 V fell from 4.18 us to 3.94 us (scratch runs at tt). The match was retuned on the new netlist. mult at 1.65 V then gave 4.51 uA at tt and 3.00 uA at ss_cold.
 
 The row is still missed. In the sign-off run the first enable at tt came at 4.82 us, because en now follows the tap about 0.4 us after it crosses vref (monitor-bias-lines-on-a-ramp.md). It stays in signoff/pending.
+
+## Tuning point
+
+With the blocks in place, vstore at tt reached 1.50 V at 4.10 us, and the multiplier alone into Cst at 3.65 us. The blocks drew 0.6 uA on the ramp (clamp 320 nA, bias 125 nA to 340 nA, monitor 45 nA to 117 nA, vref 30 nA to 64 nA), far above their quiescent budget, so the cold start has to win back both the block charge and the comparator delay. The tuning held voltage is the one free choice of the match, because the specification fixes only the tuning power (-15 dBm). We tuned with scripts/tune_match.py at several points and ran the mult bench at 1.65 V and a cold start of the multiplier and match alone into 0.3 pF and 200 nA of bench load (scratch runs through `signoff sim`, schematic).
+
+| Tuned at | Shunt C (pF) | Series L (nH) | mult tt (uA) | mult ss_cold (uA) | 0 V to 1.50 V at tt (us) |
+|---|---|---|---|---|---|
+| tt, 1.65 V (first cut) | 1.674 | 27.09 | 4.51 | 3.00 | 3.93 |
+| tt, 1.4 V | 1.599 | 27.07 | 4.61 | 3.05 | 3.84 |
+| tt, 1.3 V | 1.557 | 27.14 | 4.63 | 3.06 | 3.82 |
+| tt, 1.2 V | 1.541 | 27.11 | 4.66 | 3.08 | 3.79 |
+| tt, 1.1 V | 1.482 | 27.13 | 4.72 | 3.11 | 3.74 |
+| tt, 1.0 V | 1.567 | 27.06 | 4.64 | 3.08 | 3.81 |
+| tt, 0.9 V | 1.524 | 27.02 | 4.70 | 3.11 | 3.75 |
+| ss, 1.65 V | 1.703 | 26.91 | 4.51 | 3.02 | 3.92 |
+| ss, 1.4 V | 1.821 | 27.00 | 4.35 | 2.92 | 4.09 |
+| ss, 1.2 V | 1.732 | 26.93 | 4.47 | 2.99 | |
+| ff, 1.65 V | 1.471 | 27.34 | 4.66 | 3.04 | |
+
+The -15 dBm point with a low held voltage loads the multiplier about as the -10 dBm point does at 1.65 V, so it serves both rows. We tune at tt with 1.1 V held, the best worst margin of the points run. The search is a local one, so neighbouring points scatter by a few hundredths of a microamp.
