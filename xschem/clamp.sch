@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {M1-M9 lvt W 1 L 3, one well each: nine equal drops put the tap at 2/9, tens of pA} 0 -120 0 0 0.2 0.2 {}
-T {C1-C2 over C3-C9, 10x10 units: same 2/9 ratio, so the tap follows fast edges} 0 200 0 0 0.2 0.2 {}
+T {C1-C2 over C3-C9, 6x6 units (75 fF): same 2/9 ratio, so the tap follows fast edges. Smaller units let the pair's gate lift the tap, 7 % at ss_cold with 3x3} 0 200 0 0 0.2 0.2 {}
 T {M10 W 1, M11 W 0.5, L 1: half of ib into the tail mirror, for idle draw, small gates so ib settles in 0.5 us} 0 660 0 0 0.2 0.2 {}
 T {M12 lvt W 0.5 L 1: diode of the tail mirror, small gates so pbias follows a fast ramp} 380 660 0 0 0.2 0.2 {}
 T {M13 W 1 L 0.15: tail off until ready} 580 660 0 0 0.2 0.2 {}
@@ -17,10 +17,11 @@ T {C10 5x5 (53 fF): Miller, 96 deg at ss_cold -10 dBm, the least shunt current} 
 T {M20 W 0.42 L 1: tail boost once the shunt gate rises} 360 1000 0 0 0.2 0.2 {}
 T {M22 lvt, M23, W 0.42 L 0.5: ready inverter, drives readyb from 0.4 V} 760 1000 0 0 0.2 0.2 {}
 T {M24 W 1 L 0.15: shunt gate low until ready} 1160 960 0 0 0.2 0.2 {}
-T {M21 W 80 L 0.15: tail boost while ov_gate is up} 560 960 0 0 0.2 0.2 {}
-T {M25 W 40 L 0.15: slew-triggered shunt, no DC} -60 1260 0 0 0.2 0.2 {}
-T {C11 14x14 (400 fF), R1 L 1200 (1.2 Mohm): RC 0.48 us holds a fast rise near 1 V/us} 180 1260 0 0 0.2 0.2 {}
-T {wire loads} 580 1260 0 0 0.2 0.2 {}
+T {M21 W 20 L 0.15: tail boost while ov_gate is up, small gate so ov_gate follows C11. An lvt device leaks enough at ff_hot to fail clamp_idle} 560 960 0 0 0.2 0.2 {}
+T {M25 W 10 L 0.15: slew-triggered shunt, no DC, small gate so ov_gate follows C11} -60 1260 0 0 0.2 0.2 {}
+T {C11 11x11 (250 fF), R1 + R2 L 2400 (2.7 Mohm): RC 0.67 us holds a fast rise near 1.2 V/us. A longer bleed with a smaller C11 is slower once the poly's own load is counted} 180 1260 0 0 0.2 0.2 {}
+T {C17 1x1, the least MIM: takes back 0.4 % of the lift that the pair couples onto the tap at start-up. More puts the fast ratio low at ff_hot} 1800 200 0 0 0.2 0.2 {}
+T {wire loads, with R1 and R2 over field (0.14 fF/um) as C15 at their joint and C16 at ov_gate} 580 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=3 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=gnd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gnd}
@@ -66,31 +67,31 @@ C {lab_pin.sym} 1620 30 0 0 {name=l33 lab=div8}
 C {lab_pin.sym} 1580 0 0 0 {name=l34 lab=div8}
 C {lab_pin.sym} 1620 -30 0 0 {name=l35 lab=vstore}
 C {lab_pin.sym} 1620 0 0 0 {name=l36 lab=vstore}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l37 lab=tap}
 C {lab_pin.sym} 0 330 0 0 {name=l38 lab=vstore}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l39 lab=tap}
 C {lab_pin.sym} 200 330 0 0 {name=l40 lab=vstore}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C3 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=l41 lab=tap}
 C {lab_pin.sym} 400 330 0 0 {name=l42 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C4 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l43 lab=tap}
 C {lab_pin.sym} 600 330 0 0 {name=l44 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C5 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l45 lab=tap}
 C {lab_pin.sym} 800 330 0 0 {name=l46 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=C6 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 0 {name=l47 lab=tap}
 C {lab_pin.sym} 1000 330 0 0 {name=l48 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C7 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l49 lab=tap}
 C {lab_pin.sym} 1200 330 0 0 {name=l50 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=C8 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=C8 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 0 {name=l51 lab=tap}
 C {lab_pin.sym} 1400 330 0 0 {name=l52 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=C9 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=C9 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l53 lab=tap}
 C {lab_pin.sym} 1600 330 0 0 {name=l54 lab=gnd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -151,7 +152,7 @@ C {lab_pin.sym} 420 870 0 0 {name=l97 lab=pbias}
 C {lab_pin.sym} 380 900 0 0 {name=l98 lab=shunt_gate}
 C {lab_pin.sym} 420 930 0 0 {name=l99 lab=gnd}
 C {lab_pin.sym} 420 900 0 0 {name=l100 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M21 L=0.15 W=80 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M21 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l101 lab=pbias}
 C {lab_pin.sym} 580 900 0 0 {name=l102 lab=ov_gate}
 C {lab_pin.sym} 620 930 0 0 {name=l103 lab=gnd}
@@ -171,17 +172,17 @@ C {lab_pin.sym} 1220 870 0 0 {name=l113 lab=shunt_gate}
 C {lab_pin.sym} 1180 900 0 0 {name=l114 lab=readyb}
 C {lab_pin.sym} 1220 930 0 0 {name=l115 lab=gnd}
 C {lab_pin.sym} 1220 900 0 0 {name=l116 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l117 lab=vstore}
 C {lab_pin.sym} -20 1200 0 0 {name=l118 lab=ov_gate}
 C {lab_pin.sym} 20 1230 0 0 {name=l119 lab=gnd}
 C {lab_pin.sym} 20 1200 0 0 {name=l120 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C11 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C11 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1170 0 0 {name=l121 lab=ov_gate}
 C {lab_pin.sym} 200 1230 0 0 {name=l122 lab=vstore}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 1200 0 0 {name=R1 L=1200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1170 0 0 {name=l123 lab=ov_gate}
-C {lab_pin.sym} 400 1230 0 0 {name=l124 lab=gnd}
+C {lab_pin.sym} 400 1230 0 0 {name=l124 lab=bleed}
 C {lab_pin.sym} 380 1200 0 0 {name=l125 lab=gnd}
 C {capa.sym} 600 1200 0 0 {name=C12 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 600 1170 0 0 {name=l126 lab=shunt_gate}
@@ -192,6 +193,19 @@ C {lab_pin.sym} 700 1230 0 0 {name=l129 lab=gnd}
 C {capa.sym} 800 1200 0 0 {name=C14 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 800 1170 0 0 {name=l130 lab=ov_gate}
 C {lab_pin.sym} 800 1230 0 0 {name=l131 lab=gnd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1400 0 0 {name=R2 L=1200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1370 0 0 {name=l132 lab=bleed}
+C {lab_pin.sym} 400 1430 0 0 {name=l133 lab=gnd}
+C {lab_pin.sym} 380 1400 0 0 {name=l134 lab=gnd}
+C {capa.sym} 900 1200 0 0 {name=C15 m=1 value=165f lvs_ignore=open}
+C {lab_pin.sym} 900 1170 0 0 {name=l135 lab=bleed}
+C {lab_pin.sym} 900 1230 0 0 {name=l136 lab=gnd}
+C {capa.sym} 1000 1200 0 0 {name=C16 m=1 value=82f lvs_ignore=open}
+C {lab_pin.sym} 1000 1170 0 0 {name=l137 lab=ov_gate}
+C {lab_pin.sym} 1000 1230 0 0 {name=l138 lab=gnd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C17 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 270 0 0 {name=l139 lab=tap}
+C {lab_pin.sym} 1800 330 0 0 {name=l140 lab=gnd}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=ib}
