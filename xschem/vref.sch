@@ -5,60 +5,160 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/vref.py, edit that script} -600 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MH1 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=a}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MH1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=gnd}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=a}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=gnd}
-T {lower diode at ib} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MH2 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {takes ib, master of every sink} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=ML1 L=2 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=ib}
-C {lab_pin.sym} 420 0 0 0 {name=l6 lab=a}
-C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=ib}
-C {lab_pin.sym} 420 30 0 0 {name=l8 lab=a}
-T {upper diode at ib, own p-well} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=ML1 L=2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 0 0 0 {name=l6 lab=gnd}
+C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=x1}
+C {lab_pin.sym} 420 30 0 0 {name=l8 lab=s1}
+T {follower, s1 = ib - Vgs_lvt} 440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 0 0 0 {name=MC1 L=0.8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=ib}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=s1}
-C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=vstore}
-C {lab_pin.sym} 820 30 0 0 {name=l12 lab=s1}
-T {follower, 8x the density of the diodes, own p-well} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MS1 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=a}
-C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=gnd}
-C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=s1}
-C {lab_pin.sym} 1220 30 0 0 {name=l16 lab=gnd}
-T {follower sink, 1:1 with MH1} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=ML2 L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=s1}
-C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=vref}
-C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=vstore}
-C {lab_pin.sym} 1620 30 0 0 {name=l20 lab=vref}
-T {follower at 2 units, own p-well} 1640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MS2A L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=a}
+C {lab_pin.sym} 820 0 0 0 {name=l10 lab=gnd}
+C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=pf}
+C {lab_pin.sym} 820 30 0 0 {name=l12 lab=x1}
+T {native cascode, holds ML1 drain near ib} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPF L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=pf}
+C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vstore}
+C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vstore}
+C {lab_pin.sym} 1220 30 0 0 {name=l16 lab=pf}
+T {feed diode, carries the ML1 current} 1240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1A L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=ib}
+C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=gnd}
+C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=s1}
+C {lab_pin.sym} 1620 30 0 0 {name=l20 lab=gnd}
+T {s1 sink, 2 units: ML1 and the MH2 feed, so ML1 settles at one unit} 1640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MS1B L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 2020 0 0 0 {name=l22 lab=gnd}
-C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=vref}
+C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=s1}
 C {lab_pin.sym} 2020 30 0 0 {name=l24 lab=gnd}
-T {output sink, 2 units so vref recovers from the start-up push} 2040 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MS2B L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 0 0 0 {name=l25 lab=a}
-C {lab_pin.sym} 2420 0 0 0 {name=l26 lab=gnd}
-C {lab_pin.sym} 2420 -30 0 0 {name=l27 lab=vref}
-C {lab_pin.sym} 2420 30 0 0 {name=l28 lab=gnd}
-T {output sink} 2440 -60 0 0 0.2 0.2 {}
-C {capa.sym} 0 300 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 0 270 0 0 {name=l29 lab=vref}
-C {lab_pin.sym} 0 330 0 0 {name=l30 lab=gnd}
-T {wire load} 40 240 0 0 0.2 0.2 {}
-C {capa.sym} 400 300 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 400 270 0 0 {name=l31 lab=ib}
-C {lab_pin.sym} 400 330 0 0 {name=l32 lab=gnd}
-T {wire load} 440 240 0 0 0.2 0.2 {}
-C {capa.sym} 800 300 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 800 270 0 0 {name=l33 lab=s1}
-C {lab_pin.sym} 800 330 0 0 {name=l34 lab=gnd}
-T {wire and p-well load} 840 240 0 0 0.2 0.2 {}
+T {as MS1A} 2040 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MF2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 0 0 0 {name=l25 lab=pf}
+C {lab_pin.sym} 2420 0 0 0 {name=l26 lab=vstore}
+C {lab_pin.sym} 2420 -30 0 0 {name=l27 lab=vstore}
+C {lab_pin.sym} 2420 30 0 0 {name=l28 lab=c2}
+T {feed into MH2, copy of ML1} 2440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MH2 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 300 0 0 {name=l29 lab=c2}
+C {lab_pin.sym} 20 300 0 0 {name=l30 lab=gnd}
+C {lab_pin.sym} 20 270 0 0 {name=l31 lab=c2}
+C {lab_pin.sym} 20 330 0 0 {name=l32 lab=s1}
+T {diode on s1, body at gnd} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 300 0 0 {name=MC2 L=0.8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 380 300 0 0 {name=l33 lab=c2}
+C {lab_pin.sym} 420 300 0 0 {name=l34 lab=gnd}
+C {lab_pin.sym} 420 270 0 0 {name=l35 lab=vstore}
+C {lab_pin.sym} 420 330 0 0 {name=l36 lab=x2}
+T {native cascode, keeps vstore off ML2} 440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=ML2 L=2 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 300 0 0 {name=l37 lab=c2}
+C {lab_pin.sym} 820 300 0 0 {name=l38 lab=gnd}
+C {lab_pin.sym} 820 270 0 0 {name=l39 lab=x2}
+C {lab_pin.sym} 820 330 0 0 {name=l40 lab=s2}
+T {follower, s2 = c2 - Vgs_lvt} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MS2A L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 300 0 0 {name=l41 lab=ib}
+C {lab_pin.sym} 1220 300 0 0 {name=l42 lab=gnd}
+C {lab_pin.sym} 1220 270 0 0 {name=l43 lab=s2}
+C {lab_pin.sym} 1220 330 0 0 {name=l44 lab=gnd}
+T {s2 sink, 2 units: ML2 and the MH3 feed} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MS2B L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 300 0 0 {name=l45 lab=ib}
+C {lab_pin.sym} 1620 300 0 0 {name=l46 lab=gnd}
+C {lab_pin.sym} 1620 270 0 0 {name=l47 lab=s2}
+C {lab_pin.sym} 1620 330 0 0 {name=l48 lab=gnd}
+T {as MS2A} 1640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MF3 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 300 0 0 {name=l49 lab=pf}
+C {lab_pin.sym} 2020 300 0 0 {name=l50 lab=vstore}
+C {lab_pin.sym} 2020 270 0 0 {name=l51 lab=vstore}
+C {lab_pin.sym} 2020 330 0 0 {name=l52 lab=c3}
+T {feed into MH3, copy of ML1} 2040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MH3 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 300 0 0 {name=l53 lab=c3}
+C {lab_pin.sym} 2420 300 0 0 {name=l54 lab=gnd}
+C {lab_pin.sym} 2420 270 0 0 {name=l55 lab=c3}
+C {lab_pin.sym} 2420 330 0 0 {name=l56 lab=s2}
+T {diode on s2, body at gnd} 2440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 600 0 0 {name=MC3 L=0.8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l57 lab=c3}
+C {lab_pin.sym} 20 600 0 0 {name=l58 lab=gnd}
+C {lab_pin.sym} 20 570 0 0 {name=l59 lab=vstore}
+C {lab_pin.sym} 20 630 0 0 {name=l60 lab=x3}
+T {native cascode, keeps vstore off ML3} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=ML3 L=2 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 600 0 0 {name=l61 lab=c3}
+C {lab_pin.sym} 420 600 0 0 {name=l62 lab=gnd}
+C {lab_pin.sym} 420 570 0 0 {name=l63 lab=x3}
+C {lab_pin.sym} 420 630 0 0 {name=l64 lab=vref}
+T {output follower} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MS3 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 600 0 0 {name=l65 lab=g3}
+C {lab_pin.sym} 820 600 0 0 {name=l66 lab=gnd}
+C {lab_pin.sym} 820 570 0 0 {name=l67 lab=vref}
+C {lab_pin.sym} 820 630 0 0 {name=l68 lab=gnd}
+T {output sink, one unit} 840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MF4 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=l69 lab=pf}
+C {lab_pin.sym} 1220 600 0 0 {name=l70 lab=vstore}
+C {lab_pin.sym} 1220 570 0 0 {name=l71 lab=vstore}
+C {lab_pin.sym} 1220 630 0 0 {name=l72 lab=g3}
+T {feed into MG, copy of ML1} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MG L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 600 0 0 {name=l73 lab=g3}
+C {lab_pin.sym} 1620 600 0 0 {name=l74 lab=gnd}
+C {lab_pin.sym} 1620 570 0 0 {name=l75 lab=g3}
+C {lab_pin.sym} 1620 630 0 0 {name=l76 lab=gnd}
+T {sink master, one unit} 1640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=CF model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 570 0 0 {name=l77 lab=g3}
+C {lab_pin.sym} 2000 630 0 0 {name=l78 lab=vref}
+T {couples vref into g3, top plate on g3} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 600 0 0 {name=MK2 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2380 600 0 0 {name=l79 lab=ib}
+C {lab_pin.sym} 2420 600 0 0 {name=l80 lab=gnd}
+C {lab_pin.sym} 2420 570 0 0 {name=l81 lab=vstore}
+C {lab_pin.sym} 2420 630 0 0 {name=l82 lab=c2}
+T {precharges c2 to about ib} 2440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 900 0 0 {name=MK3 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=l83 lab=c2}
+C {lab_pin.sym} 20 900 0 0 {name=l84 lab=gnd}
+C {lab_pin.sym} 20 870 0 0 {name=l85 lab=vstore}
+C {lab_pin.sym} 20 930 0 0 {name=l86 lab=c3}
+T {precharges c3 to about c2} 40 840 0 0 0.2 0.2 {}
+C {capa.sym} 400 900 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 400 870 0 0 {name=l87 lab=vref}
+C {lab_pin.sym} 400 930 0 0 {name=l88 lab=gnd}
+T {wire load} 440 840 0 0 0.2 0.2 {}
+C {capa.sym} 800 900 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 800 870 0 0 {name=l89 lab=ib}
+C {lab_pin.sym} 800 930 0 0 {name=l90 lab=gnd}
+T {wire load} 840 840 0 0 0.2 0.2 {}
+C {capa.sym} 1200 900 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1200 870 0 0 {name=l91 lab=s1}
+C {lab_pin.sym} 1200 930 0 0 {name=l92 lab=gnd}
+T {wire load} 1240 840 0 0 0.2 0.2 {}
+C {capa.sym} 1600 900 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1600 870 0 0 {name=l93 lab=s2}
+C {lab_pin.sym} 1600 930 0 0 {name=l94 lab=gnd}
+T {wire load} 1640 840 0 0 0.2 0.2 {}
+C {capa.sym} 2000 900 0 0 {name=CW5 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2000 870 0 0 {name=l95 lab=pf}
+C {lab_pin.sym} 2000 930 0 0 {name=l96 lab=vstore}
+T {wire load, PMOS line referenced to vstore} 2040 840 0 0 0.2 0.2 {}
+C {capa.sym} 2400 900 0 0 {name=CW7 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2400 870 0 0 {name=l97 lab=vref}
+C {lab_pin.sym} 2400 930 0 0 {name=l98 lab=gnd}
+T {CF bottom plate} 2440 840 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=ib}
