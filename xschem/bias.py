@@ -18,27 +18,40 @@ d.append(mos('pfet',PL,'MO2',wp,2*lp,'ib_clamp','pg','vstore','vstore','ib_clamp
 d.append(mos('pfet',PL,'MO3',wp,2*lp,'ib_mon','pg','vstore','vstore','ib_mon output, about 1:2'))
 
 # START-UP
-d.append(mos('pfet',PL,'MSP',wp,2*lp,'z','pg','vstore','vstore','PMOS side copy, about 1/2'))
+d.append(mos('pfet',PL,'MSP',wp,4*lp,'z','pg','vstore','vstore','PMOS side copy, about 1/4'))
 d.append(mos('nfet',N,'MSN',2,1,'z','na','gnd','gnd','NMOS side copy, 2x, wins once na is up'))
 d.append(mos('pfet',P,'MI1',0.42,4,'zb','z','vstore','vstore','weak pull-up, low trip point'))
 d.append(mos('nfet',NL,'MI2',0.42,1,'zb','z','gnd','gnd','lvt for a low trip point at ss_cold'))
 d.append(mos('pfet',P,'MI3',0.42,0.5,'kick','zb','vstore','vstore','kick buffer'))
 d.append(mos('nfet',N,'MI4',0.42,0.5,'kick','zb','gnd','gnd','kick buffer'))
 d.append(mos('pfet',PL,'MK',0.42,8,'na','zb','vstore','vstore','injects into na, long L limits overshoot'))
-d.append(mos('nfet',N,'MKP',0.42,0.5,'pg','kick','kl','gnd','pulls the mirror gates down while kick is high'))
-d.append(mos('nfet',NL,'MKL',0.42,1,'kl','kl','gnd','gnd','lvt diode, holds pg one Vgs above gnd to bound the kick'))
+d.append(mos('nfet',N,'MKP',0.42,16,'pg','kick','gnd','gnd','pulls the mirror gates down while kick is high, long L bounds it'))
+d.append(mos('nfet',N,'MKS',0.42,0.5,'sr','kick','gnd','gnd','holds the resistor top at gnd during the kick, so its capacitance is not charged'))
 d.append(mos('pfet',PL,'MKR',0.42,16,'ib_ref','zb','vstore','vstore','precharges the vref input diode'))
 
+# STARTED FLAG
+# set by the first kick and held, so y cannot charge before the core runs
+d.append(mos('nfet',N,'MST',1,0.15,'stb','kick','gnd','gnd','sets the flag, stronger than MSC'))
+d.append(mos('pfet',P,'MSA',0.42,2,'st','stb','vstore','vstore','flag latch, weak pull-up so the flag powers up clear'))
+d.append(mos('nfet',N,'MSB',0.42,0.5,'st','stb','gnd','gnd','flag latch'))
+d.append(mos('pfet',P,'MSC',0.42,0.5,'stb','st','vstore','vstore','flag latch'))
+d.append(mos('nfet',N,'MSD',0.42,2,'stb','st','gnd','gnd','flag latch, weak pull-down so the flag powers up clear'))
+d.append(mim('CST',3,3,'st','gnd','holds the flag clear on a fast power-up'))
+d.append(mim('CSTB',3,3,'vstore','stb','holds the flag clear on a fast power-up'))
+
 # READY
-# y ramps on a copy of the core current once the kick ends, so the delay
-# scales with the core current like the settling of the reference. The
-# starved inverter trips near one nfet Vgs, not at a share of vstore, so
-# the delay does not grow on a supply ramp
-d.append(mos('pfet',PL,'MY',wp,lp,'y','pg','vstore','vstore','ready delay, 1:1 copy'))
+# once the flag is set y charges through RY into CY and ready rises near
+# half of vstore, about 0.7 RC after the kick whatever the corner, the
+# kick's overshoot and the supply ramp do. MRL latches ready so a later
+# supply ramp cannot pull y below the trip point
+d.append(mos('pfet',P,'MYE',0.42,0.15,'ye','stb','vstore','vstore','enables the delay once the flag is set'))
+d.append(res('RY1',2000,'ye','yr','gnd','2 x 2000 um, 3.6 Mohm, about 0.5 us with CY'))
+d.append(res('RY2',2000,'yr','y','gnd','second segment'))
+d.append(mim('CY',6,6,'y','gnd','ready delay, about 80 fF'))
 d.append(mos('nfet',N,'MYR',0.42,0.15,'y','kick','gnd','gnd','clears the delay while kick is high'))
-d.append(mim('CY',3,3,'y','gnd','ready delay'))
-d.append(mos('pfet',PL,'MR1',wp,4*lp,'yb','pg','vstore','vstore','starved pull-up, about 1/4'))
-d.append(mos('nfet',N,'MR2',0.42,1,'yb','y','gnd','gnd','trips near one nfet Vgs'))
+d.append(mos('pfet',PL,'MR1',0.42,0.5,'yb','y','vstore','vstore','ready inverter'))
+d.append(mos('nfet',NL,'MR2',0.42,0.5,'yb','y','gnd','gnd','ready inverter'))
+d.append(mos('pfet',PL,'MRL',0.42,2,'y','yb','vstore','vstore','latches y high once ready, weaker than MYR'))
 d.append(mos('pfet',P,'MR3',0.84,0.15,'ready','yb','vstore','vstore','ready driver'))
 d.append(mos('nfet',NL,'MR4',0.42,0.15,'ready','yb','gnd','gnd','ready driver, lvt so ready is held low at low vstore'))
 
@@ -47,5 +60,5 @@ d.append(capa('CW1','5f','pg','vstore','wire load, PMOS line referenced to vstor
 d.append(capa('CW2','3f','na','gnd','wire load'))
 d.append(capa('CW3','5f','ready','gnd','wire load'))
 d.append(capa('CW4','3f','y','gnd','wire load'))
-d.append(capa('CW5','2f','yb','vstore','wire load'))
+d.append(capa('CW5','2f','yb','gnd','wire load'))
 write(__file__, d, ['vstore','gnd','ib_ref','ib_clamp','ib_mon','ready'])

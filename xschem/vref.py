@@ -27,14 +27,7 @@ d.append(mos('pfet',PL,'MF3',wp,lp,'c3','pf','vstore','vstore','feed into MH3, c
 d.append(mos('nfet',N,'MH3',wn,ln,'c3','c3','s2','gnd','diode on s2, body at gnd'))
 d.append(mos('nfet',NV,'MC3',1,0.8,'vstore','c3','x3','gnd','native cascode, keeps vstore off ML3'))
 d.append(mos('nfet',NL,'ML3',wl,ll,'x3','c3','vref','gnd','output follower'))
-d.append(mos('nfet',N,'MS3',wm,lm,'vref','g3','gnd','gnd','output sink, one unit'))
-
-# OUTPUT SINK BOOST
-# CF lifts g3 with vref, so a kick from the receivers' input pairs is pulled
-# back at many times the standing sink current
-d.append(mos('pfet',PL,'MF4',wp,lp,'g3','pf','vstore','vstore','feed into MG, copy of ML1'))
-d.append(mos('nfet',N,'MG',wm,lm,'g3','g3','gnd','gnd','sink master, one unit'))
-d.append(mim('CF',5,5,'g3','vref','couples vref into g3, top plate on g3'))
+d.append(mos('nfet',N,'MS3',wm,lm,'vref','ib','gnd','gnd','output sink, one unit'))
 
 # START-UP
 # natives from vstore lift c2 and c3 to about the stage before while they
@@ -49,5 +42,4 @@ d.append(capa('CW2','3f','ib','gnd','wire load'))
 d.append(capa('CW3','3f','s1','gnd','wire load'))
 d.append(capa('CW4','3f','s2','gnd','wire load'))
 d.append(capa('CW5','3f','pf','vstore','wire load, PMOS line referenced to vstore'))
-d.append(capa('CW7','3f','vref','gnd','CF bottom plate'))
 write(__file__, d, ['vstore','gnd','ib','vref'])

@@ -102,63 +102,43 @@ C {lab_pin.sym} 420 570 0 0 {name=l63 lab=x3}
 C {lab_pin.sym} 420 630 0 0 {name=l64 lab=vref}
 T {output follower} 440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MS3 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 600 0 0 {name=l65 lab=g3}
+C {lab_pin.sym} 780 600 0 0 {name=l65 lab=ib}
 C {lab_pin.sym} 820 600 0 0 {name=l66 lab=gnd}
 C {lab_pin.sym} 820 570 0 0 {name=l67 lab=vref}
 C {lab_pin.sym} 820 630 0 0 {name=l68 lab=gnd}
 T {output sink, one unit} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MF4 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 600 0 0 {name=l69 lab=pf}
-C {lab_pin.sym} 1220 600 0 0 {name=l70 lab=vstore}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 600 0 0 {name=MK2 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=l69 lab=ib}
+C {lab_pin.sym} 1220 600 0 0 {name=l70 lab=gnd}
 C {lab_pin.sym} 1220 570 0 0 {name=l71 lab=vstore}
-C {lab_pin.sym} 1220 630 0 0 {name=l72 lab=g3}
-T {feed into MG, copy of ML1} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MG L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 600 0 0 {name=l73 lab=g3}
+C {lab_pin.sym} 1220 630 0 0 {name=l72 lab=c2}
+T {precharges c2 to about ib} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 600 0 0 {name=MK3 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1580 600 0 0 {name=l73 lab=c2}
 C {lab_pin.sym} 1620 600 0 0 {name=l74 lab=gnd}
-C {lab_pin.sym} 1620 570 0 0 {name=l75 lab=g3}
-C {lab_pin.sym} 1620 630 0 0 {name=l76 lab=gnd}
-T {sink master, one unit} 1640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=CF model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 0 {name=l77 lab=g3}
-C {lab_pin.sym} 2000 630 0 0 {name=l78 lab=vref}
-T {couples vref into g3, top plate on g3} 2040 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 600 0 0 {name=MK2 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2380 600 0 0 {name=l79 lab=ib}
-C {lab_pin.sym} 2420 600 0 0 {name=l80 lab=gnd}
-C {lab_pin.sym} 2420 570 0 0 {name=l81 lab=vstore}
-C {lab_pin.sym} 2420 630 0 0 {name=l82 lab=c2}
-T {precharges c2 to about ib} 2440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 900 0 0 {name=MK3 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} -20 900 0 0 {name=l83 lab=c2}
-C {lab_pin.sym} 20 900 0 0 {name=l84 lab=gnd}
-C {lab_pin.sym} 20 870 0 0 {name=l85 lab=vstore}
-C {lab_pin.sym} 20 930 0 0 {name=l86 lab=c3}
-T {precharges c3 to about c2} 40 840 0 0 0.2 0.2 {}
-C {capa.sym} 400 900 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 400 870 0 0 {name=l87 lab=vref}
-C {lab_pin.sym} 400 930 0 0 {name=l88 lab=gnd}
+C {lab_pin.sym} 1620 570 0 0 {name=l75 lab=vstore}
+C {lab_pin.sym} 1620 630 0 0 {name=l76 lab=c3}
+T {precharges c3 to about c2} 1640 540 0 0 0.2 0.2 {}
+C {capa.sym} 2000 600 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 2000 570 0 0 {name=l77 lab=vref}
+C {lab_pin.sym} 2000 630 0 0 {name=l78 lab=gnd}
+T {wire load} 2040 540 0 0 0.2 0.2 {}
+C {capa.sym} 2400 600 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2400 570 0 0 {name=l79 lab=ib}
+C {lab_pin.sym} 2400 630 0 0 {name=l80 lab=gnd}
+T {wire load} 2440 540 0 0 0.2 0.2 {}
+C {capa.sym} 0 900 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 0 870 0 0 {name=l81 lab=s1}
+C {lab_pin.sym} 0 930 0 0 {name=l82 lab=gnd}
+T {wire load} 40 840 0 0 0.2 0.2 {}
+C {capa.sym} 400 900 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 400 870 0 0 {name=l83 lab=s2}
+C {lab_pin.sym} 400 930 0 0 {name=l84 lab=gnd}
 T {wire load} 440 840 0 0 0.2 0.2 {}
-C {capa.sym} 800 900 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 800 870 0 0 {name=l89 lab=ib}
-C {lab_pin.sym} 800 930 0 0 {name=l90 lab=gnd}
-T {wire load} 840 840 0 0 0.2 0.2 {}
-C {capa.sym} 1200 900 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1200 870 0 0 {name=l91 lab=s1}
-C {lab_pin.sym} 1200 930 0 0 {name=l92 lab=gnd}
-T {wire load} 1240 840 0 0 0.2 0.2 {}
-C {capa.sym} 1600 900 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1600 870 0 0 {name=l93 lab=s2}
-C {lab_pin.sym} 1600 930 0 0 {name=l94 lab=gnd}
-T {wire load} 1640 840 0 0 0.2 0.2 {}
-C {capa.sym} 2000 900 0 0 {name=CW5 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2000 870 0 0 {name=l95 lab=pf}
-C {lab_pin.sym} 2000 930 0 0 {name=l96 lab=vstore}
-T {wire load, PMOS line referenced to vstore} 2040 840 0 0 0.2 0.2 {}
-C {capa.sym} 2400 900 0 0 {name=CW7 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2400 870 0 0 {name=l97 lab=vref}
-C {lab_pin.sym} 2400 930 0 0 {name=l98 lab=gnd}
-T {CF bottom plate} 2440 840 0 0 0.2 0.2 {}
+C {capa.sym} 800 900 0 0 {name=CW5 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 800 870 0 0 {name=l85 lab=pf}
+C {lab_pin.sym} 800 930 0 0 {name=l86 lab=vstore}
+T {wire load, PMOS line referenced to vstore} 840 840 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=ib}
