@@ -29,28 +29,27 @@ d.append(mos('nfet',N,'MKP',0.42,16,'pg','kick','gnd','gnd','pulls the mirror ga
 d.append(mos('nfet',N,'MKS',0.42,0.5,'sr','kick','gnd','gnd','holds the resistor top at gnd during the kick, so its capacitance is not charged'))
 d.append(mos('pfet',PL,'MKR',0.42,16,'ib_ref','zb','vstore','vstore','precharges the vref input diode'))
 
-# STARTED FLAG
-# set by the first kick and held, so y cannot charge before the core runs
-d.append(mos('nfet',N,'MST',1,0.15,'stb','kick','gnd','gnd','sets the flag, stronger than MSC'))
-d.append(mos('pfet',P,'MSA',0.42,2,'st','stb','vstore','vstore','flag latch, weak pull-up so the flag powers up clear'))
-d.append(mos('nfet',N,'MSB',0.42,0.5,'st','stb','gnd','gnd','flag latch'))
-d.append(mos('pfet',P,'MSC',0.42,0.5,'stb','st','vstore','vstore','flag latch'))
-d.append(mos('nfet',N,'MSD',0.42,2,'stb','st','gnd','gnd','flag latch, weak pull-down so the flag powers up clear'))
-d.append(mim('CST',3,3,'st','gnd','holds the flag clear on a fast power-up'))
-d.append(mim('CSTB',3,3,'vstore','stb','holds the flag clear on a fast power-up'))
+# CORE RUNNING
+# stb falls once the core conducts, kicked or not, so that a slow supply
+# ramp that wakes the core without a kick still gets a ready
+d.append(mos('pfet',PL,'MUP',wp,8*lp,'stb','pg','vstore','vstore','weak copy, about 1/8'))
+d.append(mos('nfet',N,'MUN',0.42,1,'stb','na','gnd','gnd','NMOS copy, about 0.4, wins once the core runs'))
+d.append(mim('CSTB',3,3,'vstore','stb','holds stb high on a fast power-up'))
 
 # READY
-# once the flag is set y charges through RY into CY and ready rises near
-# half of vstore, about 0.7 RC after the kick whatever the corner, the
-# kick's overshoot and the supply ramp do. MRL latches ready so a later
-# supply ramp cannot pull y below the trip point
-d.append(mos('pfet',P,'MYE',0.42,0.15,'ye','stb','vstore','vstore','enables the delay once the flag is set'))
-d.append(res('RY1',2000,'ye','yr','gnd','2 x 2000 um, 3.6 Mohm, about 0.5 us with CY'))
+# once the core runs y charges through RY into CY and ready rises near half
+# of vstore, about 0.7 RC after the kick whatever the corner, the kick's
+# overshoot and the supply ramp do. MYD keeps y one Vsg under vstore, so
+# a slow ramp gets ready only above about 0.8 V. MRL latches ready so a
+# later supply ramp cannot pull y below the trip point
+d.append(mos('pfet',PL,'MYE',0.84,0.35,'ye','stb','vstore','vstore','enables the delay once the core runs, lvt for full drive at 1.1 V'))
+d.append(mos('pfet',PL,'MYD',4,0.5,'yd','yd','ye','ye','level shift, wide so it drops little at 100 nA, own n-well'))
+d.append(res('RY1',2000,'yd','yr','gnd','2 x 2000 um, 3.6 Mohm, about 0.5 us with CY'))
 d.append(res('RY2',2000,'yr','y','gnd','second segment'))
 d.append(mim('CY',6,6,'y','gnd','ready delay, about 80 fF'))
 d.append(mos('nfet',N,'MYR',0.42,0.15,'y','kick','gnd','gnd','clears the delay while kick is high'))
-d.append(mos('pfet',PL,'MR1',0.42,0.5,'yb','y','vstore','vstore','ready inverter'))
-d.append(mos('nfet',NL,'MR2',0.42,0.5,'yb','y','gnd','gnd','ready inverter'))
+d.append(mos('pfet',PL,'MR1',0.42,2,'yb','y','vstore','vstore','ready inverter, weak pull-up for a trip point under vstore/2'))
+d.append(mos('nfet',NL,'MR2',1,0.5,'yb','y','gnd','gnd','ready inverter'))
 d.append(mos('pfet',PL,'MRL',0.42,2,'y','yb','vstore','vstore','latches y high once ready, weaker than MYR'))
 d.append(mos('pfet',P,'MR3',0.84,0.15,'ready','yb','vstore','vstore','ready driver'))
 d.append(mos('nfet',NL,'MR4',0.42,0.15,'ready','yb','gnd','gnd','ready driver, lvt so ready is held low at low vstore'))
