@@ -27,14 +27,19 @@ d.append(mos('nfet',N,'MI4',0.42,0.5,'kick','zb','gnd','gnd','kick buffer'))
 d.append(mos('pfet',PL,'MK',0.42,8,'na','zb','vstore','vstore','injects into na, long L limits overshoot'))
 d.append(mos('nfet',N,'MKP',0.42,16,'pg','kick','gnd','gnd','pulls the mirror gates down while kick is high, long L bounds it'))
 d.append(mos('nfet',N,'MKS',0.42,0.5,'sr','kick','gnd','gnd','holds the resistor top at gnd during the kick, so its capacitance is not charged'))
-d.append(mos('pfet',PL,'MKR',0.42,16,'ib_ref','zb','vstore','vstore','precharges the vref input diode'))
+d.append(mos('pfet',PL,'MKR',0.42,8,'ib_ref','zb','vstore','vstore','precharges the vref input diode'))
 
 # CORE RUNNING
 # stb falls once the core conducts, kicked or not, so that a slow supply
-# ramp that wakes the core without a kick still gets a ready
+# ramp that wakes the core without a kick still gets a ready. MUV only
+# conducts once vstore is one PMOS and one NMOS lvt Vgs up, about 0.7 V at tt,
+# where the reference can work
 d.append(mos('pfet',PL,'MUP',wp,8*lp,'stb','pg','vstore','vstore','weak copy, about 1/8'))
-d.append(mos('nfet',N,'MUN',0.42,1,'stb','na','gnd','gnd','NMOS copy, about 0.4, wins once the core runs'))
-d.append(mim('CSTB',3,3,'vstore','stb','holds stb high on a fast power-up'))
+d.append(mos('nfet',N,'MUN',1,0.5,'stb','na','un','gnd','NMOS copy, about 2 units, wins once the core runs'))
+d.append(mos('nfet',NL,'MUV',1,0.5,'un','lv','gnd','gnd','supply level gate'))
+d.append(mos('pfet',PL,'MLV1',0.42,1,'lv','lv','vstore','vstore','lv sits one lvt Vsg under vstore'))
+d.append(mos('nfet',N,'MLV2',0.42,4,'lv','na','gnd','gnd','about 0.1 unit through MLV1'))
+d.append(mim('CSTB',2,2,'vstore','stb','holds stb high on a fast power-up'))
 
 # READY
 # once the core runs y charges through RY into CY and ready rises near half
@@ -46,11 +51,12 @@ d.append(mos('pfet',PL,'MYE',0.84,0.35,'ye','stb','vstore','vstore','enables the
 d.append(mos('pfet',PL,'MYD',4,0.5,'yd','yd','ye','ye','level shift, wide so it drops little at 100 nA, own n-well'))
 d.append(res('RY1',2000,'yd','yr','gnd','2 x 2000 um, 3.6 Mohm, about 0.5 us with CY'))
 d.append(res('RY2',2000,'yr','y','gnd','second segment'))
-d.append(mim('CY',6,6,'y','gnd','ready delay, about 80 fF'))
+d.append(mim('CY',5.65,5.65,'y','gnd','ready delay, about 70 fF, sets ready at 0.5 us after wake-up at ff_hot'))
 d.append(mos('nfet',N,'MYR',0.42,0.15,'y','kick','gnd','gnd','clears the delay while kick is high'))
+d.append(mos('nfet',NL,'MYL',1,0.5,'y','stb','gnd','gnd','holds y low until the core runs, stronger than MRL'))
 d.append(mos('pfet',PL,'MR1',0.42,2,'yb','y','vstore','vstore','ready inverter, weak pull-up for a trip point under vstore/2'))
 d.append(mos('nfet',NL,'MR2',1,0.5,'yb','y','gnd','gnd','ready inverter'))
-d.append(mos('pfet',PL,'MRL',0.42,2,'y','yb','vstore','vstore','latches y high once ready, weaker than MYR'))
+d.append(mos('pfet',PL,'MRL',0.42,4,'y','yb','vstore','vstore','latches y high once ready, weaker than MYR and MYL'))
 d.append(mos('pfet',P,'MR3',0.84,0.15,'ready','yb','vstore','vstore','ready driver'))
 d.append(mos('nfet',NL,'MR4',0.42,0.15,'ready','yb','gnd','gnd','ready driver, lvt so ready is held low at low vstore'))
 

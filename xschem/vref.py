@@ -1,9 +1,9 @@
 from schematic import *
 N='nfet_01v8'; NL='nfet_01v8_lvt'; PL='pfet_01v8_lvt'; NV='nfet_03v3_nvt'
 wn, ln = 1, 2          # nfet_01v8 diodes MH2 and MH3
-wm, lm = 1, 1          # MH1 and the sinks, short so that ib sees little gate
-wl, ll = 3.6, 2        # lvt followers, 3.6x the width of a diode at the same current
-wp, lp = 0.42, 4       # PMOS feeds, L 4 against vstore, small gates so pf moves fast
+wm, lm = 2, 2          # MH1 and the sinks, 4 um2 for matching
+wl, ll = 4.1, 2        # lvt followers, 4.1x the width of a diode at the same current
+wp, lp = 0.84, 8       # PMOS feeds, L 8 against vstore and for matching
 d=[]
 
 # STAGE 1

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/vref.py, edit that script} -600 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MH1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MH1 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=gnd}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=gnd}
 T {takes ib, master of every sink} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=ML1 L=2 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=ML1 L=2 W=4.1 nf=1 mult=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 420 0 0 0 {name=l6 lab=gnd}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=x1}
@@ -23,25 +23,25 @@ C {lab_pin.sym} 820 0 0 0 {name=l10 lab=gnd}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=pf}
 C {lab_pin.sym} 820 30 0 0 {name=l12 lab=x1}
 T {native cascode, holds ML1 drain near ib} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPF L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPF L=8 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=pf}
 C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vstore}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vstore}
 C {lab_pin.sym} 1220 30 0 0 {name=l16 lab=pf}
 T {feed diode, carries the ML1 current} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1A L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1A L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=gnd}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=s1}
 C {lab_pin.sym} 1620 30 0 0 {name=l20 lab=gnd}
 T {s1 sink, 2 units: ML1 and the MH2 feed, so ML1 settles at one unit} 1640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MS1B L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MS1B L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 2020 0 0 0 {name=l22 lab=gnd}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=s1}
 C {lab_pin.sym} 2020 30 0 0 {name=l24 lab=gnd}
 T {as MS1A} 2040 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MF2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MF2 L=8 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=l25 lab=pf}
 C {lab_pin.sym} 2420 0 0 0 {name=l26 lab=vstore}
 C {lab_pin.sym} 2420 -30 0 0 {name=l27 lab=vstore}
@@ -59,25 +59,25 @@ C {lab_pin.sym} 420 300 0 0 {name=l34 lab=gnd}
 C {lab_pin.sym} 420 270 0 0 {name=l35 lab=vstore}
 C {lab_pin.sym} 420 330 0 0 {name=l36 lab=x2}
 T {native cascode, keeps vstore off ML2} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=ML2 L=2 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=ML2 L=2 W=4.1 nf=1 mult=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l37 lab=c2}
 C {lab_pin.sym} 820 300 0 0 {name=l38 lab=gnd}
 C {lab_pin.sym} 820 270 0 0 {name=l39 lab=x2}
 C {lab_pin.sym} 820 330 0 0 {name=l40 lab=s2}
 T {follower, s2 = c2 - Vgs_lvt} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MS2A L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MS2A L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l41 lab=ib}
 C {lab_pin.sym} 1220 300 0 0 {name=l42 lab=gnd}
 C {lab_pin.sym} 1220 270 0 0 {name=l43 lab=s2}
 C {lab_pin.sym} 1220 330 0 0 {name=l44 lab=gnd}
 T {s2 sink, 2 units: ML2 and the MH3 feed} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MS2B L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MS2B L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l45 lab=ib}
 C {lab_pin.sym} 1620 300 0 0 {name=l46 lab=gnd}
 C {lab_pin.sym} 1620 270 0 0 {name=l47 lab=s2}
 C {lab_pin.sym} 1620 330 0 0 {name=l48 lab=gnd}
 T {as MS2A} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MF3 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MF3 L=8 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 300 0 0 {name=l49 lab=pf}
 C {lab_pin.sym} 2020 300 0 0 {name=l50 lab=vstore}
 C {lab_pin.sym} 2020 270 0 0 {name=l51 lab=vstore}
@@ -95,13 +95,13 @@ C {lab_pin.sym} 20 600 0 0 {name=l58 lab=gnd}
 C {lab_pin.sym} 20 570 0 0 {name=l59 lab=vstore}
 C {lab_pin.sym} 20 630 0 0 {name=l60 lab=x3}
 T {native cascode, keeps vstore off ML3} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=ML3 L=2 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=ML3 L=2 W=4.1 nf=1 mult=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l61 lab=c3}
 C {lab_pin.sym} 420 600 0 0 {name=l62 lab=gnd}
 C {lab_pin.sym} 420 570 0 0 {name=l63 lab=x3}
 C {lab_pin.sym} 420 630 0 0 {name=l64 lab=vref}
 T {output follower} 440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MS3 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MS3 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l65 lab=ib}
 C {lab_pin.sym} 820 600 0 0 {name=l66 lab=gnd}
 C {lab_pin.sym} 820 570 0 0 {name=l67 lab=vref}
