@@ -1,6 +1,6 @@
 from schematic import *
 N='nfet_01v8'; NL='nfet_01v8_lvt'; P='pfet_01v8'; PL='pfet_01v8_lvt'; NV='nfet_03v3_nvt'
-wp, lp = 0.42, 2       # PMOS mirror unit on pg, small so the core settles in about 0.1 us
+wp, lp = 0.42, 2       # PMOS mirror unit on pg, small gates so the core settles fast
 d=[]
 
 # CORE
@@ -42,13 +42,13 @@ d.append(mos('nfet',N,'MLV2',0.42,4,'lv','na','gnd','gnd','about 0.1 unit throug
 d.append(mim('CSTB',2,2,'vstore','stb','holds stb high on a fast power-up'))
 
 # READY
-# once the core runs y charges through RY into CY and ready rises near half
-# of vstore, about 0.7 RC after the kick whatever the corner, the kick's
-# overshoot and the supply ramp do. MYD keeps y one Vsg under vstore, so
-# a slow ramp gets ready only above about 0.8 V. MRL latches ready so a
-# later supply ramp cannot pull y below the trip point
+# once the core runs y charges through RY into CY, and ready rises a fixed
+# share of RC after the kick, whatever the kick's overshoot and the supply
+# ramp do. A delay charged by a copy of the core current was tried first,
+# and the microamp overshoot right after the kick charged it at once. MRL
+# latches ready, so a later supply ramp cannot pull y under the trip point
 d.append(mos('pfet',PL,'MYE',0.84,0.35,'ye','stb','vstore','vstore','enables the delay once the core runs, lvt for full drive at 1.1 V'))
-d.append(mos('pfet',PL,'MYD',4,0.5,'yd','yd','ye','ye','level shift, wide so it drops little at 100 nA, own n-well'))
+d.append(mos('pfet',PL,'MYD',4,0.5,'yd','yd','ye','ye','wide diode, lowers the end point of y a little, own n-well'))
 d.append(res('RY1',2000,'yd','yr','gnd','2 x 2000 um, 3.6 Mohm, about 0.5 us with CY'))
 d.append(res('RY2',2000,'yr','y','gnd','second segment'))
 d.append(mim('CY',5.65,5.65,'y','gnd','ready delay, about 70 fF, sets ready at 0.5 us after wake-up at ff_hot'))

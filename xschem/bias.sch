@@ -168,7 +168,7 @@ C {lab_pin.sym} 2380 900 0 0 {name=l105 lab=yd}
 C {lab_pin.sym} 2420 900 0 0 {name=l106 lab=ye}
 C {lab_pin.sym} 2420 870 0 0 {name=l107 lab=ye}
 C {lab_pin.sym} 2420 930 0 0 {name=l108 lab=yd}
-T {level shift, wide so it drops little at 100 nA, own n-well} 2440 840 0 0 0.2 0.2 {}
+T {wide diode, lowers the end point of y a little, own n-well} 2440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=RY1 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l109 lab=yd}
 C {lab_pin.sym} 0 1230 0 0 {name=l110 lab=yr}
