@@ -32,12 +32,12 @@ d.append(mos('pfet',PL,'MKR',0.42,8,'ib_ref','zb','vstore','vstore','precharges 
 # CORE RUNNING
 # stb falls once the core conducts, kicked or not, so that a slow supply
 # ramp that wakes the core without a kick still gets a ready. MUV only
-# conducts once vstore is one PMOS and one NMOS lvt Vgs up, about 0.7 V at tt,
+# conducts once vstore is one lvt Vsg and one nfet Vgs up, about 0.55 V at tt,
 # where the reference can work
 d.append(mos('pfet',PL,'MUP',wp,8*lp,'stb','pg','vstore','vstore','weak copy, about 1/8'))
 d.append(mos('nfet',N,'MUN',1,0.5,'stb','na','un','gnd','NMOS copy, about 2 units, wins once the core runs'))
-d.append(mos('nfet',NL,'MUV',1,0.5,'un','lv','gnd','gnd','supply level gate'))
-d.append(mos('pfet',PL,'MLV1',0.42,1,'lv','lv','vstore','vstore','lv sits one lvt Vsg under vstore'))
+d.append(mos('nfet',N,'MUV',2,0.5,'un','lv','gnd','gnd','supply level gate'))
+d.append(mos('pfet',PL,'MLV1',4,1,'lv','lv','vstore','vstore','lv sits one lvt Vsg under vstore, wide for a small Vsg'))
 d.append(mos('nfet',N,'MLV2',0.42,4,'lv','na','gnd','gnd','about 0.1 unit through MLV1'))
 d.append(mim('CSTB',2,2,'vstore','stb','holds stb high on a fast power-up'))
 

@@ -135,18 +135,18 @@ C {lab_pin.sym} 20 900 0 0 {name=l84 lab=gnd}
 C {lab_pin.sym} 20 870 0 0 {name=l85 lab=stb}
 C {lab_pin.sym} 20 930 0 0 {name=l86 lab=un}
 T {NMOS copy, about 2 units, wins once the core runs} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=MUV L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MUV L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 900 0 0 {name=l87 lab=lv}
 C {lab_pin.sym} 420 900 0 0 {name=l88 lab=gnd}
 C {lab_pin.sym} 420 870 0 0 {name=l89 lab=un}
 C {lab_pin.sym} 420 930 0 0 {name=l90 lab=gnd}
 T {supply level gate} 440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=MLV1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=MLV1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 900 0 0 {name=l91 lab=lv}
 C {lab_pin.sym} 820 900 0 0 {name=l92 lab=vstore}
 C {lab_pin.sym} 820 870 0 0 {name=l93 lab=vstore}
 C {lab_pin.sym} 820 930 0 0 {name=l94 lab=lv}
-T {lv sits one lvt Vsg under vstore} 840 840 0 0 0.2 0.2 {}
+T {lv sits one lvt Vsg under vstore, wide for a small Vsg} 840 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MLV2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l95 lab=na}
 C {lab_pin.sym} 1220 900 0 0 {name=l96 lab=gnd}
