@@ -28,7 +28,7 @@ The quiescent bench gets its ready again and prints 179.3 nA at tt.
 
 ## Still open
 
-- ready still comes while vref is above its final value: 9 % at tt, 3 % at ss_cold and 40 % at ff_hot at the first rise of ready in ref_start. A later ready would break the ready_delay row at ff_hot, which holds at 0.4997 us, with almost no margin on it or on ref_startup there (2.158 us against 2.171 us before).
+- ready still comes while vref is above its final value: 21 % at tt, 5 % at ss_cold and 42 % at ff_hot at the first rise of ready in ref_start. A later ready would break the ready_delay row at ff_hot, which holds at 0.4997 us, with almost no margin on it or on ref_startup there (2.158 us against 2.171 us before).
 - At ss_cold the kick lasts about 0.4 us, so ready comes 1.54 us after wake-up.
 - ref_startup at ss_cold is 3.36 us against the 3 us row. After ready the monitor raises en at 1.1 V and the clamp's tail takes about 4 us to settle. Their input pairs couple 2 nA to 6 nA into vref meanwhile, which the 13 nA output follower turns into 2 % to 7 %.
 - On the monitor bench's 1 V/ms ramp ready rises near 0.55 V at tt, and the monitor then pulses en to about 0.6 V, so enable_low misses at tt with 30 samples (0.079 V to 0.648 V). It missed there before too (0.080 V to 0.547 V), when ready was already high at power-up. A higher supply gate made ref_startup at ss_cold 3.80 us.
