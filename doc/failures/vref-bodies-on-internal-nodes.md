@@ -25,7 +25,7 @@ The reference is now three alternating stages with every NMOS body at gnd. Each 
 
 ## Still open
 
-- vref_spread still misses its 0.3805 V to 0.4001 V window with 30 samples at every corner. The follower currents are differences of sink and feed currents, so sink and feed mismatch is amplified. Doubling the area of the feeds and sinks brought sigma from 11.9 mV to 9.0 mV, and further growth slowed ref_start beyond the 3.61 us it had at ss_cold.
+- vref_spread still misses its 0.3805 V to 0.4001 V window with 30 samples at every corner. The follower currents are differences of sink and feed currents, so sink and feed mismatch is amplified. Four times the area in the feeds and sinks brought sigma from 11.9 mV to 9.0 mV, and further growth slowed ref_start beyond the 3.61 us it had at ss_cold.
 - ref_ramp still shows 27 % (tt), 30 % (ss_cold) and 21 % (ff_hot) above the settled value after ready on the rising ramp, because ready comes while the start-up overshoot is still relaxing (see bias-ready-timing.md). The falling part is within 5.2 %, of which about 1.5 % is the static change from 1.8 V to 1.0 V.
 - In the monitor bench at ff_hot (schematic, nominal) the hysteresis fell from 152.9 mV to 137.3 mV. The old reference rose about 27 mV per volt of storage node at ff_hot, and that slope added about 10 % to the monitor's hysteresis. The new one rises about 7 mV/V, so the monitor's own hysteresis ratio sets the figure.
 - The reference draws 61.7 nA at 1.5 V, tt, against 45.0 nA before (quiescent split of a scratch deck).
