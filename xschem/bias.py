@@ -1,39 +1,69 @@
 from schematic import *
-N='nfet_01v8'; NL='nfet_01v8_lvt'; P='pfet_01v8'; PL='pfet_01v8_lvt'
+N='nfet_01v8'; NL='nfet_01v8_lvt'; P='pfet_01v8'; PL='pfet_01v8_lvt'; NV='nfet_03v3_nvt'
+wp, lp = 0.42, 2       # PMOS mirror unit on pg, small gates so the core settles fast
 d=[]
-# core
-d.append(mos('pfet',PL,'MP1',0.42,1,'na','pg','vstore','vstore','core mirror, lvt for wake-up near 0.7 V'))
-d.append(mos('pfet',PL,'MP2',0.42,1,'pg','pg','vstore','vstore','core mirror diode, small gate keeps pg fast'))
+
+# CORE
+d.append(mos('pfet',PL,'MP1',wp,lp,'na','pg','vstore','vstore','core mirror'))
+d.append(mos('pfet',PL,'MP2',wp,lp,'pg','pg','vstore','vstore','core mirror diode'))
 d.append(mos('nfet',N,'MN1',1,1,'na','na','gnd','gnd','unit device'))
-d.append(mos('nfet',N,'MN2',4,1,'pg','na','sr','gnd','K = 4, 47 mV of ln K keeps the core alive under mismatch'))
+d.append(mos('nfet',NV,'MC',1,0.8,'pg','na','dn','gnd','native cascode, holds MN2 drain near na whatever vstore does'))
+d.append(mos('nfet',N,'MN2',4,1,'dn','na','sr','gnd','K = 4, 47 mV of ln K keeps the core alive under mismatch'))
 d.append(res('R1',2000,'sr','r1','gnd','2 x 2000 um, short for a small RC'))
 d.append(res('R2',2000,'r1','gnd','gnd','second segment'))
-# outputs
-d.append(mos('pfet',PL,'MO1',0.42,1,'ib_ref','pg','vstore','vstore','ib_ref output, 1:1'))
-d.append(mos('pfet',PL,'MO2',0.42,2,'ib_clamp','pg','vstore','vstore','ib_clamp output, about 1:2'))
-d.append(mos('pfet',PL,'MO3',0.42,2,'ib_mon','pg','vstore','vstore','ib_mon output, about 1:2'))
-# start-up
-d.append(mos('pfet',PL,'MSP',0.42,2,'z','pg','vstore','vstore','PMOS side copy, about 1/2'))
+
+# OUTPUTS
+d.append(mos('pfet',PL,'MO1',wp,lp,'ib_ref','pg','vstore','vstore','ib_ref output, 1:1'))
+d.append(mos('pfet',PL,'MO2',wp,2*lp,'ib_clamp','pg','vstore','vstore','ib_clamp output, about 1:2'))
+d.append(mos('pfet',PL,'MO3',wp,2*lp,'ib_mon','pg','vstore','vstore','ib_mon output, about 1:2'))
+
+# START-UP
+d.append(mos('pfet',PL,'MSP',wp,4*lp,'z','pg','vstore','vstore','PMOS side copy, about 1/4'))
 d.append(mos('nfet',N,'MSN',2,1,'z','na','gnd','gnd','NMOS side copy, 2x, wins once na is up'))
 d.append(mos('pfet',P,'MI1',0.42,4,'zb','z','vstore','vstore','weak pull-up, low trip point'))
 d.append(mos('nfet',NL,'MI2',0.42,1,'zb','z','gnd','gnd','lvt for a low trip point at ss_cold'))
 d.append(mos('pfet',P,'MI3',0.42,0.5,'kick','zb','vstore','vstore','kick buffer'))
 d.append(mos('nfet',N,'MI4',0.42,0.5,'kick','zb','gnd','gnd','kick buffer'))
 d.append(mos('pfet',PL,'MK',0.42,8,'na','zb','vstore','vstore','injects into na, long L limits overshoot'))
+d.append(mos('nfet',N,'MKP',0.42,16,'pg','kick','gnd','gnd','pulls the mirror gates down while kick is high, long L bounds it'))
+d.append(mos('nfet',N,'MKS',0.42,0.5,'sr','kick','gnd','gnd','holds the resistor top at gnd during the kick, so its capacitance is not charged'))
 d.append(mos('pfet',PL,'MKR',0.42,8,'ib_ref','zb','vstore','vstore','precharges the vref input diode'))
-# ready
-d.append(mos('pfet',PL,'MY',1.68,1,'yd','pg','vstore','vstore','ready delay, 4x copy'))
-d.append(mos('pfet',PL,'MYD',0.42,1,'y','y','yd','yd','level shift, y settles one Vsg below vstore, own n-well'))
+
+# CORE RUNNING
+# stb falls once the core conducts, kicked or not, so that a slow supply
+# ramp that wakes the core without a kick still gets a ready. MUV only
+# conducts once vstore is one lvt Vsg and one nfet Vgs up, about 0.55 V at tt,
+# where the reference can work
+d.append(mos('pfet',PL,'MUP',wp,8*lp,'stb','pg','vstore','vstore','weak copy, about 1/8'))
+d.append(mos('nfet',N,'MUN',1,0.5,'stb','na','un','gnd','NMOS copy, about 2 units, wins once the core runs'))
+d.append(mos('nfet',N,'MUV',2,0.5,'un','lv','gnd','gnd','supply level gate'))
+d.append(mos('pfet',PL,'MLV1',4,1,'lv','lv','vstore','vstore','lv sits one lvt Vsg under vstore, wide for a small Vsg'))
+d.append(mos('nfet',N,'MLV2',0.42,4,'lv','na','gnd','gnd','about 0.1 unit through MLV1'))
+d.append(mim('CSTB',2,2,'vstore','stb','holds stb high on a fast power-up'))
+
+# READY
+# once the core runs y charges through RY into CY, and ready rises a fixed
+# share of RC after the kick, whatever the kick's overshoot and the supply
+# ramp do. A delay charged by a copy of the core current was tried first,
+# and the microamp overshoot right after the kick charged it at once. MRL
+# latches ready, so a later supply ramp cannot pull y under the trip point
+d.append(mos('pfet',PL,'MYE',0.84,0.35,'ye','stb','vstore','vstore','enables the delay once the core runs, lvt for full drive at 1.1 V'))
+d.append(mos('pfet',PL,'MYD',4,0.5,'yd','yd','ye','ye','wide diode, lowers the end point of y a little, own n-well'))
+d.append(res('RY1',2000,'yd','yr','gnd','2 x 2000 um, 3.6 Mohm, about 0.5 us with CY'))
+d.append(res('RY2',2000,'yr','y','gnd','second segment'))
+d.append(mim('CY',5.65,5.65,'y','gnd','ready delay, about 70 fF, sets ready at 0.5 us after wake-up at ff_hot'))
 d.append(mos('nfet',N,'MYR',0.42,0.15,'y','kick','gnd','gnd','clears the delay while kick is high'))
-d.append(mos('pfet',P,'MR1',0.42,0.5,'yb','y','vstore','vstore','ready inverter'))
-d.append(mos('nfet',NL,'MR2',0.42,0.5,'yb','y','gnd','gnd','lvt, trips near 0.4 V'))
+d.append(mos('nfet',NL,'MYL',1,0.5,'y','stb','gnd','gnd','holds y low until the core runs, stronger than MRL'))
+d.append(mos('pfet',PL,'MR1',0.42,2,'yb','y','vstore','vstore','ready inverter, weak pull-up for a trip point under vstore/2'))
+d.append(mos('nfet',NL,'MR2',1,0.5,'yb','y','gnd','gnd','ready inverter'))
+d.append(mos('pfet',PL,'MRL',0.42,4,'y','yb','vstore','vstore','latches y high once ready, weaker than MYR and MYL'))
 d.append(mos('pfet',P,'MR3',0.84,0.15,'ready','yb','vstore','vstore','ready driver'))
-d.append(mos('nfet',N,'MR4',0.42,0.15,'ready','yb','gnd','gnd','ready driver'))
-# ready delay
-d.append(mim('CY',6,6,'y','gnd','77 fF holds ready about 1 us after the kick, while vref comes back from its start-up overshoot'))
-# wire loads
-d.append(capa('CW1','5f','pg','gnd','wire load'))
+d.append(mos('nfet',NL,'MR4',0.42,0.15,'ready','yb','gnd','gnd','ready driver, lvt so ready is held low at low vstore'))
+
+# WIRE LOADS
+d.append(capa('CW1','5f','pg','vstore','wire load, PMOS line referenced to vstore'))
 d.append(capa('CW2','3f','na','gnd','wire load'))
 d.append(capa('CW3','5f','ready','gnd','wire load'))
 d.append(capa('CW4','3f','y','gnd','wire load'))
+d.append(capa('CW5','2f','yb','gnd','wire load'))
 write(__file__, d, ['vstore','gnd','ib_ref','ib_clamp','ib_mon','ready'])
