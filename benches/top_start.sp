@@ -19,17 +19,21 @@ xtag vstore en 0 tag_load
 set num_threads=1
 save v(vstore) v(en)
 * step is 1/40 of the RF period
-tran 10.2p 9u 0 10.2p uic
+tran 10.2p 8u 0 10.2p uic
 
 * en is held below 0.2 V until Ua, so 0.6 V marks its first rise
 meas tran t_rise when v(en)=0.6 rise=1
 meas tran v_enable find v(vstore) when v(en)=0.6 rise=1
-meas tran v_low min v(vstore) from=$&t_rise to=9u
+meas tran v_low min v(vstore) from=$&t_rise to=8u
 meas tran v_high max v(vstore)
 let t_enable = t_rise*1e6
 echo "t_enable_us = $&t_enable"
 echo "v_enable_v = $&v_enable"
 echo "v_low_v = $&v_low"
 echo "v_high_v = $&v_high"
+
+* en low at the end shows that the release fell inside the run
+meas tran en_end find v(en) at=7.99u
+echo "en_end_v = $&en_end"
 .endc
 .end
