@@ -4,8 +4,9 @@ quiescent: bias, reference, clamp and monitor current at a held storage node
 .param vhold=1.5 vdd=1.5
 
 * HELD NODE
-* up to vhold with en low, over Ua and back to vhold with en high. The
-* first ramp is slow, so the divider tap sits at its DC ratio.
+* up to vhold, with en low where Ua is above vhold, then over Ua and back to
+* vhold with en high. The first ramp is slow, so the divider tap sits at its
+* DC ratio.
 vhold vstore 0 pwl(0 0 200u {vhold} 240u {vhold} 241u 1.72 250u 1.72 251u {vhold} 290u {vhold})
 
 * BLOCKS
@@ -28,14 +29,23 @@ meas tran en_low avg v(en) from=230u to=240u
 meas tran en_high avg v(en) from=280u to=290u
 let iq_low = -i_low*1e9
 let iq_high = -i_high*1e9
-let iq = iq_low
-if iq_high > iq_low
-  let iq = iq_high
-end
 
-* both enable states must have been reached, or no figure is printed
-if en_low < 0.2 and en_high > 1.3
-  echo "iq_na = $&iq"
+* HIGHER STATE
+* With Ua below vhold the en-low state does not exist at vhold, and the slow
+* first ramp already raises en. Then only the en-high state counts. A first
+* phase with en neither low nor high prints no figure.
+let iq = iq_high
+let low_valid = 0
+if en_low < 0.2
+  let low_valid = 1
+  if iq_low > iq_high
+    let iq = iq_low
+  end
+end
+if en_high > 1.3
+  if low_valid > 0 or en_low > 1.3
+    echo "iq_na = $&iq"
+  end
 end
 echo "iq_en_low_na = $&iq_low"
 echo "iq_en_high_na = $&iq_high"

@@ -13,7 +13,7 @@ for i in range(28):
     else:
         d.append(mos('pfet',PL,f'MD{i+1}',8.85,2,low,low,high,high,'11 % wider above the tap, sets Ua at ff_hot where the stack leads' if i==7 else 'as MD8'))
 d.append(mim('C1',8.98,8.98,'inp','gnd','161 fF, swamps the 3 fF wire and the MI2 gate on the tap'))
-d.append(mim('C2',5.17,5.17,'vstore','inp','53 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp'))
+d.append(mim('C2',5.25,5.25,'vstore','inp','55 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp'))
 d.append(mim('C3',1.7,1.7,'inp','en','6 fF driven by en, moves the capacitive ratio with MH'))
 d.append(mos('pfet',P,'MH',0.42,0.15,'top','enb','vstore','vstore','shorts 3 top diodes while en is high, tap 7/25'))
 
@@ -36,21 +36,26 @@ d.append(mos('pfet',P,'MQ',0.42,0.15,'out1','ready','tail','vstore','holds out1 
 # The rise line is referenced to gnd on purpose. CS draws CS*dv/dt through MSD
 # while vstore rises, and the copies add that current to the tail and the
 # second-stage load. With vstore still or falling the line sits near vstore
-# and the copies are off, so the boost costs no standing current.
+# and the copies are off, so the boost costs no standing current. MSW keeps
+# the copies off until ready, because before ready out2 is held low and the
+# boost would only cost charge.
 d.append(mos('pfet',PL,'MSD',0.42,1,'rise','rise','vstore','vstore','rise sensor diode, unit of the copies'))
 d.append(mim('CS',2.5,2.5,'rise','gnd','12.5 fF, about 7 nA at 0.5 V/us'))
-for i in range(16):
-    d.append(mos('pfet',PL,f'MST{i+1}',0.42,1,'tail','rise','vstore','vstore','16 copies, about 130 nA of tail at 0.5 V/us' if i==0 else 'as MST1'))
-for i in range(8):
-    d.append(mos('pfet',PL,f'MSC{i+1}',0.42,1,'out2','rise','vstore','vstore','8 copies, about 90 nA on out2 at 0.5 V/us' if i==0 else 'as MSC1'))
+d.append(mos('pfet',P,'MSW',0.84,0.15,'rs','readyb','vstore','vstore','no boost before ready'))
+for i in range(10):
+    d.append(mos('pfet',PL,f'MST{i+1}',0.42,1,'tail','rise','rs','vstore','10 copies, about 60 nA of tail at 0.36 V/us' if i==0 else 'as MST1'))
+for i in range(14):
+    d.append(mos('pfet',PL,f'MSC{i+1}',0.42,1,'out2','rise','rs','vstore','14 copies on out2, the second stage sets most of the rising delay' if i==0 else 'as MSC1'))
 
 # FALL BOOST
 # While vstore falls, CF pulls fall below gnd level and MF passes CF*dv/dt
 # from the PMOS diode, whose copies add it to the tail. MFB keeps fall near
-# gnd while vstore rises.
+# gnd while vstore rises. Whatever level MFB leaves on fall after a rise is
+# dead time on the next fall, so MFB is wide and lvt, and MF is two units of
+# MB1 to conduct from about 30 mV above gnd.
 d.append(mim('CF',4.4,4.4,'vstore','fall','39 fF, 19 nA at 0.5 V/us'))
-d.append(mos('nfet',N,'MF',0.42,1,'pfall','ib','fall','gnd','fall sensor, gate on the ib line'))
-d.append(mos('nfet',N,'MFB',0.42,1,'fall','fall','gnd','gnd','holds fall near gnd while vstore rises'))
+d.append(mos('nfet',N,'MF',0.84,1,'pfall','ib','fall','gnd','fall sensor, gate on the ib line, 2 units of MB1 so it conducts before fall reaches gnd'))
+d.append(mos('nfet',NL,'MFB',2,0.5,'fall','fall','gnd','gnd','holds fall near gnd while vstore rises, lvt and wide so it sits low'))
 d.append(mos('pfet',PL,'MFD',0.42,1,'pfall','pfall','vstore','vstore','fall sensor diode, unit of the copies'))
 for i in range(14):
     d.append(mos('pfet',PL,f'MFT{i+1}',0.42,1,'tail','pfall','vstore','vstore','14 copies, about 270 nA of tail at 0.5 V/us' if i==0 else 'as MFT1'))

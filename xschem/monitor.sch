@@ -177,10 +177,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=C1 model=cap_mim_m3_1 W=8.9
 C {lab_pin.sym} 3200 570 0 0 {name=l113 lab=inp}
 C {lab_pin.sym} 3200 630 0 0 {name=l114 lab=gnd}
 T {161 fF, swamps the 3 fF wire and the MI2 gate on the tap} 3240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 600 0 0 {name=C2 model=cap_mim_m3_1 W=5.17 L=5.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 600 0 0 {name=C2 model=cap_mim_m3_1 W=5.25 L=5.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 570 0 0 {name=l115 lab=vstore}
 C {lab_pin.sym} 3600 630 0 0 {name=l116 lab=inp}
-T {53 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp} 3640 540 0 0 0.2 0.2 {}
+T {55 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp} 3640 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C3 model=cap_mim_m3_1 W=1.7 L=1.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l117 lab=inp}
 C {lab_pin.sym} 0 930 0 0 {name=l118 lab=en}
@@ -267,350 +267,356 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CS model=cap_mim_m3_1 W=2.
 C {lab_pin.sym} 1600 1170 0 0 {name=l171 lab=rise}
 C {lab_pin.sym} 1600 1230 0 0 {name=l172 lab=gnd}
 T {12.5 fF, about 7 nA at 0.5 V/us} 1640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=MST1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 1200 0 0 {name=l173 lab=rise}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MSW L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 1200 0 0 {name=l173 lab=readyb}
 C {lab_pin.sym} 2020 1200 0 0 {name=l174 lab=vstore}
 C {lab_pin.sym} 2020 1170 0 0 {name=l175 lab=vstore}
-C {lab_pin.sym} 2020 1230 0 0 {name=l176 lab=tail}
-T {16 copies, about 130 nA of tail at 0.5 V/us} 2040 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1200 0 0 {name=MST2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1230 0 0 {name=l176 lab=rs}
+T {no boost before ready} 2040 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1200 0 0 {name=MST1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 1200 0 0 {name=l177 lab=rise}
 C {lab_pin.sym} 2420 1200 0 0 {name=l178 lab=vstore}
-C {lab_pin.sym} 2420 1170 0 0 {name=l179 lab=vstore}
+C {lab_pin.sym} 2420 1170 0 0 {name=l179 lab=rs}
 C {lab_pin.sym} 2420 1230 0 0 {name=l180 lab=tail}
-T {as MST1} 2440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1200 0 0 {name=MST3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 copies, about 60 nA of tail at 0.36 V/us} 2440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1200 0 0 {name=MST2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 1200 0 0 {name=l181 lab=rise}
 C {lab_pin.sym} 2820 1200 0 0 {name=l182 lab=vstore}
-C {lab_pin.sym} 2820 1170 0 0 {name=l183 lab=vstore}
+C {lab_pin.sym} 2820 1170 0 0 {name=l183 lab=rs}
 C {lab_pin.sym} 2820 1230 0 0 {name=l184 lab=tail}
 T {as MST1} 2840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1200 0 0 {name=MST4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1200 0 0 {name=MST3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 1200 0 0 {name=l185 lab=rise}
 C {lab_pin.sym} 3220 1200 0 0 {name=l186 lab=vstore}
-C {lab_pin.sym} 3220 1170 0 0 {name=l187 lab=vstore}
+C {lab_pin.sym} 3220 1170 0 0 {name=l187 lab=rs}
 C {lab_pin.sym} 3220 1230 0 0 {name=l188 lab=tail}
 T {as MST1} 3240 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1200 0 0 {name=MST5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1200 0 0 {name=MST4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 1200 0 0 {name=l189 lab=rise}
 C {lab_pin.sym} 3620 1200 0 0 {name=l190 lab=vstore}
-C {lab_pin.sym} 3620 1170 0 0 {name=l191 lab=vstore}
+C {lab_pin.sym} 3620 1170 0 0 {name=l191 lab=rs}
 C {lab_pin.sym} 3620 1230 0 0 {name=l192 lab=tail}
 T {as MST1} 3640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MST6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MST5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l193 lab=rise}
 C {lab_pin.sym} 20 1500 0 0 {name=l194 lab=vstore}
-C {lab_pin.sym} 20 1470 0 0 {name=l195 lab=vstore}
+C {lab_pin.sym} 20 1470 0 0 {name=l195 lab=rs}
 C {lab_pin.sym} 20 1530 0 0 {name=l196 lab=tail}
 T {as MST1} 40 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MST7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MST6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1500 0 0 {name=l197 lab=rise}
 C {lab_pin.sym} 420 1500 0 0 {name=l198 lab=vstore}
-C {lab_pin.sym} 420 1470 0 0 {name=l199 lab=vstore}
+C {lab_pin.sym} 420 1470 0 0 {name=l199 lab=rs}
 C {lab_pin.sym} 420 1530 0 0 {name=l200 lab=tail}
 T {as MST1} 440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=MST8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=MST7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1500 0 0 {name=l201 lab=rise}
 C {lab_pin.sym} 820 1500 0 0 {name=l202 lab=vstore}
-C {lab_pin.sym} 820 1470 0 0 {name=l203 lab=vstore}
+C {lab_pin.sym} 820 1470 0 0 {name=l203 lab=rs}
 C {lab_pin.sym} 820 1530 0 0 {name=l204 lab=tail}
 T {as MST1} 840 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=MST9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=MST8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1500 0 0 {name=l205 lab=rise}
 C {lab_pin.sym} 1220 1500 0 0 {name=l206 lab=vstore}
-C {lab_pin.sym} 1220 1470 0 0 {name=l207 lab=vstore}
+C {lab_pin.sym} 1220 1470 0 0 {name=l207 lab=rs}
 C {lab_pin.sym} 1220 1530 0 0 {name=l208 lab=tail}
 T {as MST1} 1240 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MST10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MST9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1500 0 0 {name=l209 lab=rise}
 C {lab_pin.sym} 1620 1500 0 0 {name=l210 lab=vstore}
-C {lab_pin.sym} 1620 1470 0 0 {name=l211 lab=vstore}
+C {lab_pin.sym} 1620 1470 0 0 {name=l211 lab=rs}
 C {lab_pin.sym} 1620 1530 0 0 {name=l212 lab=tail}
 T {as MST1} 1640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=MST11 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=MST10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1500 0 0 {name=l213 lab=rise}
 C {lab_pin.sym} 2020 1500 0 0 {name=l214 lab=vstore}
-C {lab_pin.sym} 2020 1470 0 0 {name=l215 lab=vstore}
+C {lab_pin.sym} 2020 1470 0 0 {name=l215 lab=rs}
 C {lab_pin.sym} 2020 1530 0 0 {name=l216 lab=tail}
 T {as MST1} 2040 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MST12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MSC1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 1500 0 0 {name=l217 lab=rise}
 C {lab_pin.sym} 2420 1500 0 0 {name=l218 lab=vstore}
-C {lab_pin.sym} 2420 1470 0 0 {name=l219 lab=vstore}
-C {lab_pin.sym} 2420 1530 0 0 {name=l220 lab=tail}
-T {as MST1} 2440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MST13 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 0 {name=l219 lab=rs}
+C {lab_pin.sym} 2420 1530 0 0 {name=l220 lab=out2}
+T {14 copies on out2, the second stage sets most of the rising delay} 2440 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MSC2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 1500 0 0 {name=l221 lab=rise}
 C {lab_pin.sym} 2820 1500 0 0 {name=l222 lab=vstore}
-C {lab_pin.sym} 2820 1470 0 0 {name=l223 lab=vstore}
-C {lab_pin.sym} 2820 1530 0 0 {name=l224 lab=tail}
-T {as MST1} 2840 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1500 0 0 {name=MST14 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 1470 0 0 {name=l223 lab=rs}
+C {lab_pin.sym} 2820 1530 0 0 {name=l224 lab=out2}
+T {as MSC1} 2840 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1500 0 0 {name=MSC3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 1500 0 0 {name=l225 lab=rise}
 C {lab_pin.sym} 3220 1500 0 0 {name=l226 lab=vstore}
-C {lab_pin.sym} 3220 1470 0 0 {name=l227 lab=vstore}
-C {lab_pin.sym} 3220 1530 0 0 {name=l228 lab=tail}
-T {as MST1} 3240 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1500 0 0 {name=MST15 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 1470 0 0 {name=l227 lab=rs}
+C {lab_pin.sym} 3220 1530 0 0 {name=l228 lab=out2}
+T {as MSC1} 3240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1500 0 0 {name=MSC4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 1500 0 0 {name=l229 lab=rise}
 C {lab_pin.sym} 3620 1500 0 0 {name=l230 lab=vstore}
-C {lab_pin.sym} 3620 1470 0 0 {name=l231 lab=vstore}
-C {lab_pin.sym} 3620 1530 0 0 {name=l232 lab=tail}
-T {as MST1} 3640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MST16 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 1470 0 0 {name=l231 lab=rs}
+C {lab_pin.sym} 3620 1530 0 0 {name=l232 lab=out2}
+T {as MSC1} 3640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MSC5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 {name=l233 lab=rise}
 C {lab_pin.sym} 20 1800 0 0 {name=l234 lab=vstore}
-C {lab_pin.sym} 20 1770 0 0 {name=l235 lab=vstore}
-C {lab_pin.sym} 20 1830 0 0 {name=l236 lab=tail}
-T {as MST1} 40 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MSC1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l235 lab=rs}
+C {lab_pin.sym} 20 1830 0 0 {name=l236 lab=out2}
+T {as MSC1} 40 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MSC6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1800 0 0 {name=l237 lab=rise}
 C {lab_pin.sym} 420 1800 0 0 {name=l238 lab=vstore}
-C {lab_pin.sym} 420 1770 0 0 {name=l239 lab=vstore}
+C {lab_pin.sym} 420 1770 0 0 {name=l239 lab=rs}
 C {lab_pin.sym} 420 1830 0 0 {name=l240 lab=out2}
-T {8 copies, about 90 nA on out2 at 0.5 V/us} 440 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MSC2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {as MSC1} 440 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MSC7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1800 0 0 {name=l241 lab=rise}
 C {lab_pin.sym} 820 1800 0 0 {name=l242 lab=vstore}
-C {lab_pin.sym} 820 1770 0 0 {name=l243 lab=vstore}
+C {lab_pin.sym} 820 1770 0 0 {name=l243 lab=rs}
 C {lab_pin.sym} 820 1830 0 0 {name=l244 lab=out2}
 T {as MSC1} 840 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MSC3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MSC8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1800 0 0 {name=l245 lab=rise}
 C {lab_pin.sym} 1220 1800 0 0 {name=l246 lab=vstore}
-C {lab_pin.sym} 1220 1770 0 0 {name=l247 lab=vstore}
+C {lab_pin.sym} 1220 1770 0 0 {name=l247 lab=rs}
 C {lab_pin.sym} 1220 1830 0 0 {name=l248 lab=out2}
 T {as MSC1} 1240 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=MSC4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=MSC9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1800 0 0 {name=l249 lab=rise}
 C {lab_pin.sym} 1620 1800 0 0 {name=l250 lab=vstore}
-C {lab_pin.sym} 1620 1770 0 0 {name=l251 lab=vstore}
+C {lab_pin.sym} 1620 1770 0 0 {name=l251 lab=rs}
 C {lab_pin.sym} 1620 1830 0 0 {name=l252 lab=out2}
 T {as MSC1} 1640 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MSC5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MSC10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1800 0 0 {name=l253 lab=rise}
 C {lab_pin.sym} 2020 1800 0 0 {name=l254 lab=vstore}
-C {lab_pin.sym} 2020 1770 0 0 {name=l255 lab=vstore}
+C {lab_pin.sym} 2020 1770 0 0 {name=l255 lab=rs}
 C {lab_pin.sym} 2020 1830 0 0 {name=l256 lab=out2}
 T {as MSC1} 2040 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1800 0 0 {name=MSC6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1800 0 0 {name=MSC11 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 1800 0 0 {name=l257 lab=rise}
 C {lab_pin.sym} 2420 1800 0 0 {name=l258 lab=vstore}
-C {lab_pin.sym} 2420 1770 0 0 {name=l259 lab=vstore}
+C {lab_pin.sym} 2420 1770 0 0 {name=l259 lab=rs}
 C {lab_pin.sym} 2420 1830 0 0 {name=l260 lab=out2}
 T {as MSC1} 2440 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MSC7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MSC12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 1800 0 0 {name=l261 lab=rise}
 C {lab_pin.sym} 2820 1800 0 0 {name=l262 lab=vstore}
-C {lab_pin.sym} 2820 1770 0 0 {name=l263 lab=vstore}
+C {lab_pin.sym} 2820 1770 0 0 {name=l263 lab=rs}
 C {lab_pin.sym} 2820 1830 0 0 {name=l264 lab=out2}
 T {as MSC1} 2840 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1800 0 0 {name=MSC8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1800 0 0 {name=MSC13 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 1800 0 0 {name=l265 lab=rise}
 C {lab_pin.sym} 3220 1800 0 0 {name=l266 lab=vstore}
-C {lab_pin.sym} 3220 1770 0 0 {name=l267 lab=vstore}
+C {lab_pin.sym} 3220 1770 0 0 {name=l267 lab=rs}
 C {lab_pin.sym} 3220 1830 0 0 {name=l268 lab=out2}
 T {as MSC1} 3240 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1800 0 0 {name=CF model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3600 1770 0 0 {name=l269 lab=vstore}
-C {lab_pin.sym} 3600 1830 0 0 {name=l270 lab=fall}
-T {39 fF, 19 nA at 0.5 V/us} 3640 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MF L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2100 0 0 {name=l271 lab=ib}
-C {lab_pin.sym} 20 2100 0 0 {name=l272 lab=gnd}
-C {lab_pin.sym} 20 2070 0 0 {name=l273 lab=pfall}
-C {lab_pin.sym} 20 2130 0 0 {name=l274 lab=fall}
-T {fall sensor, gate on the ib line} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MFB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 2100 0 0 {name=l275 lab=fall}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1800 0 0 {name=MSC14 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3580 1800 0 0 {name=l269 lab=rise}
+C {lab_pin.sym} 3620 1800 0 0 {name=l270 lab=vstore}
+C {lab_pin.sym} 3620 1770 0 0 {name=l271 lab=rs}
+C {lab_pin.sym} 3620 1830 0 0 {name=l272 lab=out2}
+T {as MSC1} 3640 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CF model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l273 lab=vstore}
+C {lab_pin.sym} 0 2130 0 0 {name=l274 lab=fall}
+T {39 fF, 19 nA at 0.5 V/us} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MF L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2100 0 0 {name=l275 lab=ib}
 C {lab_pin.sym} 420 2100 0 0 {name=l276 lab=gnd}
-C {lab_pin.sym} 420 2070 0 0 {name=l277 lab=fall}
-C {lab_pin.sym} 420 2130 0 0 {name=l278 lab=gnd}
-T {holds fall near gnd while vstore rises} 440 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2100 0 0 {name=MFD L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 2100 0 0 {name=l279 lab=pfall}
-C {lab_pin.sym} 820 2100 0 0 {name=l280 lab=vstore}
-C {lab_pin.sym} 820 2070 0 0 {name=l281 lab=vstore}
-C {lab_pin.sym} 820 2130 0 0 {name=l282 lab=pfall}
-T {fall sensor diode, unit of the copies} 840 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2100 0 0 {name=MFT1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 0 {name=l277 lab=pfall}
+C {lab_pin.sym} 420 2130 0 0 {name=l278 lab=fall}
+T {fall sensor, gate on the ib line, 2 units of MB1 so it conducts before fall reaches gnd} 440 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2100 0 0 {name=MFB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 2100 0 0 {name=l279 lab=fall}
+C {lab_pin.sym} 820 2100 0 0 {name=l280 lab=gnd}
+C {lab_pin.sym} 820 2070 0 0 {name=l281 lab=fall}
+C {lab_pin.sym} 820 2130 0 0 {name=l282 lab=gnd}
+T {holds fall near gnd while vstore rises, lvt and wide so it sits low} 840 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2100 0 0 {name=MFD L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 2100 0 0 {name=l283 lab=pfall}
 C {lab_pin.sym} 1220 2100 0 0 {name=l284 lab=vstore}
 C {lab_pin.sym} 1220 2070 0 0 {name=l285 lab=vstore}
-C {lab_pin.sym} 1220 2130 0 0 {name=l286 lab=tail}
-T {14 copies, about 270 nA of tail at 0.5 V/us} 1240 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2100 0 0 {name=MFT2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2130 0 0 {name=l286 lab=pfall}
+T {fall sensor diode, unit of the copies} 1240 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2100 0 0 {name=MFT1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 2100 0 0 {name=l287 lab=pfall}
 C {lab_pin.sym} 1620 2100 0 0 {name=l288 lab=vstore}
 C {lab_pin.sym} 1620 2070 0 0 {name=l289 lab=vstore}
 C {lab_pin.sym} 1620 2130 0 0 {name=l290 lab=tail}
-T {as MFT1} 1640 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2100 0 0 {name=MFT3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {14 copies, about 270 nA of tail at 0.5 V/us} 1640 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2100 0 0 {name=MFT2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 2100 0 0 {name=l291 lab=pfall}
 C {lab_pin.sym} 2020 2100 0 0 {name=l292 lab=vstore}
 C {lab_pin.sym} 2020 2070 0 0 {name=l293 lab=vstore}
 C {lab_pin.sym} 2020 2130 0 0 {name=l294 lab=tail}
 T {as MFT1} 2040 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2100 0 0 {name=MFT4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2100 0 0 {name=MFT3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 2100 0 0 {name=l295 lab=pfall}
 C {lab_pin.sym} 2420 2100 0 0 {name=l296 lab=vstore}
 C {lab_pin.sym} 2420 2070 0 0 {name=l297 lab=vstore}
 C {lab_pin.sym} 2420 2130 0 0 {name=l298 lab=tail}
 T {as MFT1} 2440 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 2100 0 0 {name=MFT5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 2100 0 0 {name=MFT4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 2100 0 0 {name=l299 lab=pfall}
 C {lab_pin.sym} 2820 2100 0 0 {name=l300 lab=vstore}
 C {lab_pin.sym} 2820 2070 0 0 {name=l301 lab=vstore}
 C {lab_pin.sym} 2820 2130 0 0 {name=l302 lab=tail}
 T {as MFT1} 2840 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 2100 0 0 {name=MFT6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 2100 0 0 {name=MFT5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 2100 0 0 {name=l303 lab=pfall}
 C {lab_pin.sym} 3220 2100 0 0 {name=l304 lab=vstore}
 C {lab_pin.sym} 3220 2070 0 0 {name=l305 lab=vstore}
 C {lab_pin.sym} 3220 2130 0 0 {name=l306 lab=tail}
 T {as MFT1} 3240 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 2100 0 0 {name=MFT7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 2100 0 0 {name=MFT6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 2100 0 0 {name=l307 lab=pfall}
 C {lab_pin.sym} 3620 2100 0 0 {name=l308 lab=vstore}
 C {lab_pin.sym} 3620 2070 0 0 {name=l309 lab=vstore}
 C {lab_pin.sym} 3620 2130 0 0 {name=l310 lab=tail}
 T {as MFT1} 3640 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MFT8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MFT7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 2400 0 0 {name=l311 lab=pfall}
 C {lab_pin.sym} 20 2400 0 0 {name=l312 lab=vstore}
 C {lab_pin.sym} 20 2370 0 0 {name=l313 lab=vstore}
 C {lab_pin.sym} 20 2430 0 0 {name=l314 lab=tail}
 T {as MFT1} 40 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2400 0 0 {name=MFT9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2400 0 0 {name=MFT8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 2400 0 0 {name=l315 lab=pfall}
 C {lab_pin.sym} 420 2400 0 0 {name=l316 lab=vstore}
 C {lab_pin.sym} 420 2370 0 0 {name=l317 lab=vstore}
 C {lab_pin.sym} 420 2430 0 0 {name=l318 lab=tail}
 T {as MFT1} 440 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2400 0 0 {name=MFT10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2400 0 0 {name=MFT9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 2400 0 0 {name=l319 lab=pfall}
 C {lab_pin.sym} 820 2400 0 0 {name=l320 lab=vstore}
 C {lab_pin.sym} 820 2370 0 0 {name=l321 lab=vstore}
 C {lab_pin.sym} 820 2430 0 0 {name=l322 lab=tail}
 T {as MFT1} 840 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MFT11 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MFT10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 2400 0 0 {name=l323 lab=pfall}
 C {lab_pin.sym} 1220 2400 0 0 {name=l324 lab=vstore}
 C {lab_pin.sym} 1220 2370 0 0 {name=l325 lab=vstore}
 C {lab_pin.sym} 1220 2430 0 0 {name=l326 lab=tail}
 T {as MFT1} 1240 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2400 0 0 {name=MFT12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2400 0 0 {name=MFT11 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 2400 0 0 {name=l327 lab=pfall}
 C {lab_pin.sym} 1620 2400 0 0 {name=l328 lab=vstore}
 C {lab_pin.sym} 1620 2370 0 0 {name=l329 lab=vstore}
 C {lab_pin.sym} 1620 2430 0 0 {name=l330 lab=tail}
 T {as MFT1} 1640 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2400 0 0 {name=MFT13 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2400 0 0 {name=MFT12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 2400 0 0 {name=l331 lab=pfall}
 C {lab_pin.sym} 2020 2400 0 0 {name=l332 lab=vstore}
 C {lab_pin.sym} 2020 2370 0 0 {name=l333 lab=vstore}
 C {lab_pin.sym} 2020 2430 0 0 {name=l334 lab=tail}
 T {as MFT1} 2040 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2400 0 0 {name=MFT14 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2400 0 0 {name=MFT13 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 2400 0 0 {name=l335 lab=pfall}
 C {lab_pin.sym} 2420 2400 0 0 {name=l336 lab=vstore}
 C {lab_pin.sym} 2420 2370 0 0 {name=l337 lab=vstore}
 C {lab_pin.sym} 2420 2430 0 0 {name=l338 lab=tail}
 T {as MFT1} 2440 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 2400 0 0 {name=MC1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2780 2400 0 0 {name=l339 lab=out1}
-C {lab_pin.sym} 2820 2400 0 0 {name=l340 lab=gnd}
-C {lab_pin.sym} 2820 2370 0 0 {name=l341 lab=out2}
-C {lab_pin.sym} 2820 2430 0 0 {name=l342 lab=gnd}
-T {lvt, holds out2 low from 0.3 V of vstore up} 2840 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 2400 0 0 {name=MC2 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3180 2400 0 0 {name=l343 lab=pbias}
-C {lab_pin.sym} 3220 2400 0 0 {name=l344 lab=vstore}
-C {lab_pin.sym} 3220 2370 0 0 {name=l345 lab=vstore}
-C {lab_pin.sym} 3220 2430 0 0 {name=l346 lab=out2}
-T {standing load, about 2 nA, L 2 against DIBL} 3240 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 2400 0 0 {name=MRS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3580 2400 0 0 {name=l347 lab=readyb}
-C {lab_pin.sym} 3620 2400 0 0 {name=l348 lab=gnd}
-C {lab_pin.sym} 3620 2370 0 0 {name=l349 lab=out2}
-C {lab_pin.sym} 3620 2430 0 0 {name=l350 lab=gnd}
-T {holds out2 low until ready} 3640 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=MV1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2700 0 0 {name=l351 lab=out2}
-C {lab_pin.sym} 20 2700 0 0 {name=l352 lab=vstore}
-C {lab_pin.sym} 20 2670 0 0 {name=l353 lab=vstore}
-C {lab_pin.sym} 20 2730 0 0 {name=l354 lab=below}
-T {below Ua when high} 40 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2700 0 0 {name=MV2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 2400 0 0 {name=MFT14 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2780 2400 0 0 {name=l339 lab=pfall}
+C {lab_pin.sym} 2820 2400 0 0 {name=l340 lab=vstore}
+C {lab_pin.sym} 2820 2370 0 0 {name=l341 lab=vstore}
+C {lab_pin.sym} 2820 2430 0 0 {name=l342 lab=tail}
+T {as MFT1} 2840 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 2400 0 0 {name=MC1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3180 2400 0 0 {name=l343 lab=out1}
+C {lab_pin.sym} 3220 2400 0 0 {name=l344 lab=gnd}
+C {lab_pin.sym} 3220 2370 0 0 {name=l345 lab=out2}
+C {lab_pin.sym} 3220 2430 0 0 {name=l346 lab=gnd}
+T {lvt, holds out2 low from 0.3 V of vstore up} 3240 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 2400 0 0 {name=MC2 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3580 2400 0 0 {name=l347 lab=pbias}
+C {lab_pin.sym} 3620 2400 0 0 {name=l348 lab=vstore}
+C {lab_pin.sym} 3620 2370 0 0 {name=l349 lab=vstore}
+C {lab_pin.sym} 3620 2430 0 0 {name=l350 lab=out2}
+T {standing load, about 2 nA, L 2 against DIBL} 3640 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MRS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2700 0 0 {name=l351 lab=readyb}
+C {lab_pin.sym} 20 2700 0 0 {name=l352 lab=gnd}
+C {lab_pin.sym} 20 2670 0 0 {name=l353 lab=out2}
+C {lab_pin.sym} 20 2730 0 0 {name=l354 lab=gnd}
+T {holds out2 low until ready} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=MV1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 2700 0 0 {name=l355 lab=out2}
-C {lab_pin.sym} 420 2700 0 0 {name=l356 lab=gnd}
-C {lab_pin.sym} 420 2670 0 0 {name=l357 lab=below}
-C {lab_pin.sym} 420 2730 0 0 {name=l358 lab=gnd}
-T {below inverter} 440 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2700 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 2700 0 0 {name=l359 lab=ready}
-C {lab_pin.sym} 820 2700 0 0 {name=l360 lab=vstore}
-C {lab_pin.sym} 820 2670 0 0 {name=l361 lab=vstore}
-C {lab_pin.sym} 820 2730 0 0 {name=l362 lab=readyb}
-T {ready inverter} 840 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2700 0 0 {name=l356 lab=vstore}
+C {lab_pin.sym} 420 2670 0 0 {name=l357 lab=vstore}
+C {lab_pin.sym} 420 2730 0 0 {name=l358 lab=below}
+T {below Ua when high} 440 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=MV2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 2700 0 0 {name=l359 lab=out2}
+C {lab_pin.sym} 820 2700 0 0 {name=l360 lab=gnd}
+C {lab_pin.sym} 820 2670 0 0 {name=l361 lab=below}
+C {lab_pin.sym} 820 2730 0 0 {name=l362 lab=gnd}
+T {below inverter} 840 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2700 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 2700 0 0 {name=l363 lab=ready}
-C {lab_pin.sym} 1220 2700 0 0 {name=l364 lab=gnd}
-C {lab_pin.sym} 1220 2670 0 0 {name=l365 lab=readyb}
-C {lab_pin.sym} 1220 2730 0 0 {name=l366 lab=gnd}
+C {lab_pin.sym} 1220 2700 0 0 {name=l364 lab=vstore}
+C {lab_pin.sym} 1220 2670 0 0 {name=l365 lab=vstore}
+C {lab_pin.sym} 1220 2730 0 0 {name=l366 lab=readyb}
 T {ready inverter} 1240 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2700 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 2700 0 0 {name=l367 lab=below}
-C {lab_pin.sym} 1620 2700 0 0 {name=l368 lab=vstore}
-C {lab_pin.sym} 1620 2670 0 0 {name=l369 lab=vstore}
-C {lab_pin.sym} 1620 2730 0 0 {name=l370 lab=nor}
-T {NOR pull-up} 1640 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2700 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 2700 0 0 {name=l371 lab=readyb}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2700 0 0 {name=l367 lab=ready}
+C {lab_pin.sym} 1620 2700 0 0 {name=l368 lab=gnd}
+C {lab_pin.sym} 1620 2670 0 0 {name=l369 lab=readyb}
+C {lab_pin.sym} 1620 2730 0 0 {name=l370 lab=gnd}
+T {ready inverter} 1640 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2700 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 2700 0 0 {name=l371 lab=below}
 C {lab_pin.sym} 2020 2700 0 0 {name=l372 lab=vstore}
-C {lab_pin.sym} 2020 2670 0 0 {name=l373 lab=nor}
-C {lab_pin.sym} 2020 2730 0 0 {name=l374 lab=en}
+C {lab_pin.sym} 2020 2670 0 0 {name=l373 lab=vstore}
+C {lab_pin.sym} 2020 2730 0 0 {name=l374 lab=nor}
 T {NOR pull-up} 2040 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2700 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 2700 0 0 {name=l375 lab=below}
-C {lab_pin.sym} 2420 2700 0 0 {name=l376 lab=gnd}
-C {lab_pin.sym} 2420 2670 0 0 {name=l377 lab=en}
-C {lab_pin.sym} 2420 2730 0 0 {name=l378 lab=gnd}
-T {lvt pull-downs win below 0.4 V} 2440 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 2700 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2780 2700 0 0 {name=l379 lab=readyb}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2700 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 2700 0 0 {name=l375 lab=readyb}
+C {lab_pin.sym} 2420 2700 0 0 {name=l376 lab=vstore}
+C {lab_pin.sym} 2420 2670 0 0 {name=l377 lab=nor}
+C {lab_pin.sym} 2420 2730 0 0 {name=l378 lab=en}
+T {NOR pull-up} 2440 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 2700 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2780 2700 0 0 {name=l379 lab=below}
 C {lab_pin.sym} 2820 2700 0 0 {name=l380 lab=gnd}
 C {lab_pin.sym} 2820 2670 0 0 {name=l381 lab=en}
 C {lab_pin.sym} 2820 2730 0 0 {name=l382 lab=gnd}
-T {holds en low until ready} 2840 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 2700 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3180 2700 0 0 {name=l383 lab=en}
-C {lab_pin.sym} 3220 2700 0 0 {name=l384 lab=vstore}
-C {lab_pin.sym} 3220 2670 0 0 {name=l385 lab=vstore}
-C {lab_pin.sym} 3220 2730 0 0 {name=l386 lab=enb}
-T {enb for the tap short} 3240 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 2700 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt pull-downs win below 0.4 V} 2840 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 2700 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3180 2700 0 0 {name=l383 lab=readyb}
+C {lab_pin.sym} 3220 2700 0 0 {name=l384 lab=gnd}
+C {lab_pin.sym} 3220 2670 0 0 {name=l385 lab=en}
+C {lab_pin.sym} 3220 2730 0 0 {name=l386 lab=gnd}
+T {holds en low until ready} 3240 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 2700 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3580 2700 0 0 {name=l387 lab=en}
-C {lab_pin.sym} 3620 2700 0 0 {name=l388 lab=gnd}
-C {lab_pin.sym} 3620 2670 0 0 {name=l389 lab=enb}
-C {lab_pin.sym} 3620 2730 0 0 {name=l390 lab=gnd}
+C {lab_pin.sym} 3620 2700 0 0 {name=l388 lab=vstore}
+C {lab_pin.sym} 3620 2670 0 0 {name=l389 lab=vstore}
+C {lab_pin.sym} 3620 2730 0 0 {name=l390 lab=enb}
 T {enb for the tap short} 3640 2640 0 0 0.2 0.2 {}
-C {capa.sym} 0 3000 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 0 2970 0 0 {name=l391 lab=inp}
-C {lab_pin.sym} 0 3030 0 0 {name=l392 lab=gnd}
-T {wire load} 40 2940 0 0 0.2 0.2 {}
-C {capa.sym} 400 3000 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 400 2970 0 0 {name=l393 lab=out1}
-C {lab_pin.sym} 400 3030 0 0 {name=l394 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 3000 0 0 {name=l391 lab=en}
+C {lab_pin.sym} 20 3000 0 0 {name=l392 lab=gnd}
+C {lab_pin.sym} 20 2970 0 0 {name=l393 lab=enb}
+C {lab_pin.sym} 20 3030 0 0 {name=l394 lab=gnd}
+T {enb for the tap short} 40 2940 0 0 0.2 0.2 {}
+C {capa.sym} 400 3000 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 400 2970 0 0 {name=l395 lab=inp}
+C {lab_pin.sym} 400 3030 0 0 {name=l396 lab=gnd}
 T {wire load} 440 2940 0 0 0.2 0.2 {}
-C {capa.sym} 800 3000 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 800 2970 0 0 {name=l395 lab=out2}
-C {lab_pin.sym} 800 3030 0 0 {name=l396 lab=gnd}
+C {capa.sym} 800 3000 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 800 2970 0 0 {name=l397 lab=out1}
+C {lab_pin.sym} 800 3030 0 0 {name=l398 lab=gnd}
 T {wire load} 840 2940 0 0 0.2 0.2 {}
-C {capa.sym} 1200 3000 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1200 2970 0 0 {name=l397 lab=en}
-C {lab_pin.sym} 1200 3030 0 0 {name=l398 lab=gnd}
+C {capa.sym} 1200 3000 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1200 2970 0 0 {name=l399 lab=out2}
+C {lab_pin.sym} 1200 3030 0 0 {name=l400 lab=gnd}
 T {wire load} 1240 2940 0 0 0.2 0.2 {}
+C {capa.sym} 1600 3000 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1600 2970 0 0 {name=l401 lab=en}
+C {lab_pin.sym} 1600 3030 0 0 {name=l402 lab=gnd}
+T {wire load} 1640 2940 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=ib}
