@@ -22,6 +22,10 @@ monitor_fast does not show the cold start. Its neighbour load for the clamp is a
 
 | Run (schematic) | Before | After |
 |---|---|---|
+| whole harvester from 0 V, tt, -10 dBm, rise delay | 0.177 us | 0.121 us |
+| whole harvester from 0 V, tt, -10 dBm, first enable | 4.224 us at 1.588 V | 4.095 us at 1.552 V |
+| whole harvester from 0 V, tt, -10 dBm, mean monitor current from 0.8 V to the crossing | 195 nA | 153 nA |
+| top_start, tt, t_enable_us / v_enable_v / v_low_v | 4.253 us / 1.587 V / 1.296 V | 4.122 us / 1.550 V / 1.287 V |
 | cold-start replay, tt, rise delay | 0.177 us | 0.121 us |
 | cold-start replay, tt, storage node at the crossing | 1.528 V | 1.510 V |
 | cold-start replay, tt, mean current from 0.8 V to the crossing | 195 nA | 153 nA |
@@ -39,7 +43,7 @@ With 30 samples the monitor bench gives:
 
 With Ua below 1.5 V the en-low state no longer exists at the 1.5 V hold of the quiescent bench, and the slow first ramp already raises en. The bench now counts the en-low phase only where en stays low in it, and otherwise takes the en-high phase alone. It gives iq_na = 149.7 at tt.
 
-The current on the ramp still misses the aim of 60 nA. Of the 153 nA about 14 nA charge the divider, 14 nA charge CF, 25 nA are standing bias and the rest is the rise boost after ready.
+The whole-harvester rows are from a scratch copy of top_start that stops at 5 us and carries a 0 V source in the monitor's supply. main_cold_start still misses 4.0 us by 0.12 us at tt. The current on the ramp still misses the aim of 60 nA. Of the 153 nA about 14 nA charge the divider, 14 nA charge CF, 25 nA are standing bias and the rest is the rise boost after ready.
 
 ## Tried and dropped
 
