@@ -24,7 +24,7 @@ monitor_fast does not show the cold start. Its neighbour load for the clamp is a
 |---|---|---|
 | whole harvester from 0 V, tt, -10 dBm, rise delay | 0.177 us | 0.121 us |
 | whole harvester from 0 V, tt, -10 dBm, first enable | 4.224 us at 1.588 V | 4.095 us at 1.552 V |
-| whole harvester from 0 V, tt, -10 dBm, mean monitor current from 0.8 V to the crossing | 195 nA | 153 nA |
+| whole harvester from 0 V, tt, -10 dBm, mean monitor current from 0.8 V to the crossing | 195 nA (replay) | 153 nA |
 | top_start, tt, t_enable_us / v_enable_v / v_low_v | 4.253 us / 1.587 V / 1.296 V | 4.122 us / 1.550 V / 1.287 V |
 | cold-start replay, tt, rise delay | 0.177 us | 0.121 us |
 | cold-start replay, tt, storage node at the crossing | 1.528 V | 1.510 V |
