@@ -38,4 +38,22 @@ With the blocks in place, vstore at tt reached 1.50 V at 4.10 us, and the multip
 | ss, 1.2 V | 1.732 | 26.93 | 4.47 | 2.99 | |
 | ff, 1.65 V | 1.471 | 27.34 | 4.66 | 3.04 | |
 
-The -15 dBm point with a low held voltage loads the multiplier about as the -10 dBm point does at 1.65 V, so it serves both rows. We tune at tt with 1.1 V held, the best worst margin of the points run. The search is a local one, so neighbouring points scatter by a few hundredths of a microamp.
+The -15 dBm point with a low held voltage loads the multiplier about as the -10 dBm point does at 1.65 V, so it serves both rows. A tuning at tt with 1.1 V held gave the best worst margin of the points run, about 0.19 us of cold start over the 1.65 V point. The first cut keeps the tuning point of the design review (R6), tt with 1.65 V held, and the held voltage stays open as a lever for the extracted multiplier. The search is a local one, so neighbouring points scatter by a few hundredths of a microamp.
+
+## Where it stands
+
+With the 1.65 V tuning and the cells of the second round, the sign-off run of 2026-12-25 gives the first enable at tt at 4.30 us, with vstore at 1.542 V (top_start, schematic). A scratch copy of top_start with a 0 V source in each block's supply, run beside a second multiplier and match into Cst alone, shows where the time goes (`signoff sim`, tt, schematic):
+
+| | 0 V to 1.49 V |
+|---|---|
+| Multiplier and match into Cst alone | 3.62 us |
+| Whole harvester | 4.10 us |
+
+| Block | Charge taken up to 1.49 V | Main part |
+|---|---|---|
+| bias | 0.82 pC | about 500 nA for 1 us around the start-up kick, then 150 nA |
+| vref | 0.40 pC | up to 700 nA while the kick overdrives ib_ref |
+| clamp | 0.69 pC | slew-path capacitor C11 0.32 pC, divider 0.17 pC, Miller capacitor and shunt drain 0.13 pC |
+| monitor | 0.39 pC | rise boost and divider capacitors, 180 nA to 220 nA after ready |
+
+The split of the clamp comes from a scratch deck that charges 10.55 pF from a Norton stand-in of the multiplier with all four blocks in place. In the same deck en comes at 1.540 V, about 50 mV above the monitor's Ua on a 1 V/ms ramp, because vref is still about 4 % high at 1.45 V (bias-kick-overdrive.md). With an ideal 0.39 V reference the first enable moves from 4.34 us to 4.16 us. The row therefore needs both a reference that has settled by about 1.35 V and roughly 1 pC less block charge, which the plan budgets at 0.05 us of block current. It stays in signoff/pending.
