@@ -63,6 +63,16 @@ for i in range(14):
 # SECOND STAGE
 d.append(mos('nfet',NL,'MC1',0.42,0.5,'out2','out1','gnd','gnd','lvt, holds out2 low from 0.3 V of vstore up'))
 d.append(mos('pfet',PL,'MC2',0.42,2,'out2','pbias','vstore','vstore','standing load, about 2 nA, L 2 against DIBL'))
+
+# STAGE ALIVE
+# out1 reads as above Ua both past the crossing and while the first stage
+# carries no current, for example when ready rises with the tail still
+# settling at a low storage node. The rise copies would then pull out2 up.
+# MZ holds out2 low until the mirror side carries a few nanoamps.
+d.append(mos('nfet',N,'MA',0.42,0.5,'live','mirror','gnd','gnd','copy of ML1, about 0.4 of its current'))
+d.append(mos('pfet',PL,'MAP',0.42,4,'live','pbias','vstore','vstore','as MC2, about 2 nA'))
+d.append(mos('pfet',P,'MAR',0.42,0.15,'live','ready','vstore','vstore','live starts high at ready'))
+d.append(mos('nfet',NL,'MZ',0.42,0.5,'out2','live','gnd','gnd','holds out2 low while the mirror side is off'))
 d.append(mos('nfet',N,'MRS',0.42,0.5,'out2','readyb','gnd','gnd','holds out2 low until ready'))
 
 # OUTPUT: en = NOR(below, readyb)

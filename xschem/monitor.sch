@@ -535,88 +535,112 @@ C {lab_pin.sym} 3620 2400 0 0 {name=l348 lab=vstore}
 C {lab_pin.sym} 3620 2370 0 0 {name=l349 lab=vstore}
 C {lab_pin.sym} 3620 2430 0 0 {name=l350 lab=out2}
 T {standing load, about 2 nA, L 2 against DIBL} 3640 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MRS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2700 0 0 {name=l351 lab=readyb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2700 0 0 {name=l351 lab=mirror}
 C {lab_pin.sym} 20 2700 0 0 {name=l352 lab=gnd}
-C {lab_pin.sym} 20 2670 0 0 {name=l353 lab=out2}
+C {lab_pin.sym} 20 2670 0 0 {name=l353 lab=live}
 C {lab_pin.sym} 20 2730 0 0 {name=l354 lab=gnd}
-T {holds out2 low until ready} 40 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=MV1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 2700 0 0 {name=l355 lab=out2}
+T {copy of ML1, about 0.4 of its current} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2700 0 0 {name=MAP L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 2700 0 0 {name=l355 lab=pbias}
 C {lab_pin.sym} 420 2700 0 0 {name=l356 lab=vstore}
 C {lab_pin.sym} 420 2670 0 0 {name=l357 lab=vstore}
-C {lab_pin.sym} 420 2730 0 0 {name=l358 lab=below}
-T {below Ua when high} 440 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=MV2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 2700 0 0 {name=l359 lab=out2}
-C {lab_pin.sym} 820 2700 0 0 {name=l360 lab=gnd}
-C {lab_pin.sym} 820 2670 0 0 {name=l361 lab=below}
-C {lab_pin.sym} 820 2730 0 0 {name=l362 lab=gnd}
-T {below inverter} 840 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2700 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 2700 0 0 {name=l363 lab=ready}
-C {lab_pin.sym} 1220 2700 0 0 {name=l364 lab=vstore}
-C {lab_pin.sym} 1220 2670 0 0 {name=l365 lab=vstore}
-C {lab_pin.sym} 1220 2730 0 0 {name=l366 lab=readyb}
-T {ready inverter} 1240 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 2700 0 0 {name=l367 lab=ready}
+C {lab_pin.sym} 420 2730 0 0 {name=l358 lab=live}
+T {as MC2, about 2 nA} 440 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2700 0 0 {name=MAR L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 2700 0 0 {name=l359 lab=ready}
+C {lab_pin.sym} 820 2700 0 0 {name=l360 lab=vstore}
+C {lab_pin.sym} 820 2670 0 0 {name=l361 lab=vstore}
+C {lab_pin.sym} 820 2730 0 0 {name=l362 lab=live}
+T {live starts high at ready} 840 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2700 0 0 {name=MZ L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 2700 0 0 {name=l363 lab=live}
+C {lab_pin.sym} 1220 2700 0 0 {name=l364 lab=gnd}
+C {lab_pin.sym} 1220 2670 0 0 {name=l365 lab=out2}
+C {lab_pin.sym} 1220 2730 0 0 {name=l366 lab=gnd}
+T {holds out2 low while the mirror side is off} 1240 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=MRS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2700 0 0 {name=l367 lab=readyb}
 C {lab_pin.sym} 1620 2700 0 0 {name=l368 lab=gnd}
-C {lab_pin.sym} 1620 2670 0 0 {name=l369 lab=readyb}
+C {lab_pin.sym} 1620 2670 0 0 {name=l369 lab=out2}
 C {lab_pin.sym} 1620 2730 0 0 {name=l370 lab=gnd}
-T {ready inverter} 1640 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2700 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 2700 0 0 {name=l371 lab=below}
+T {holds out2 low until ready} 1640 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2700 0 0 {name=MV1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 2700 0 0 {name=l371 lab=out2}
 C {lab_pin.sym} 2020 2700 0 0 {name=l372 lab=vstore}
 C {lab_pin.sym} 2020 2670 0 0 {name=l373 lab=vstore}
-C {lab_pin.sym} 2020 2730 0 0 {name=l374 lab=nor}
-T {NOR pull-up} 2040 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2700 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 2700 0 0 {name=l375 lab=readyb}
-C {lab_pin.sym} 2420 2700 0 0 {name=l376 lab=vstore}
-C {lab_pin.sym} 2420 2670 0 0 {name=l377 lab=nor}
-C {lab_pin.sym} 2420 2730 0 0 {name=l378 lab=en}
-T {NOR pull-up} 2440 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 2700 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2780 2700 0 0 {name=l379 lab=below}
-C {lab_pin.sym} 2820 2700 0 0 {name=l380 lab=gnd}
-C {lab_pin.sym} 2820 2670 0 0 {name=l381 lab=en}
-C {lab_pin.sym} 2820 2730 0 0 {name=l382 lab=gnd}
-T {lvt pull-downs win below 0.4 V} 2840 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 2700 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3180 2700 0 0 {name=l383 lab=readyb}
+C {lab_pin.sym} 2020 2730 0 0 {name=l374 lab=below}
+T {below Ua when high} 2040 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2700 0 0 {name=MV2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 2700 0 0 {name=l375 lab=out2}
+C {lab_pin.sym} 2420 2700 0 0 {name=l376 lab=gnd}
+C {lab_pin.sym} 2420 2670 0 0 {name=l377 lab=below}
+C {lab_pin.sym} 2420 2730 0 0 {name=l378 lab=gnd}
+T {below inverter} 2440 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2700 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 2700 0 0 {name=l379 lab=ready}
+C {lab_pin.sym} 2820 2700 0 0 {name=l380 lab=vstore}
+C {lab_pin.sym} 2820 2670 0 0 {name=l381 lab=vstore}
+C {lab_pin.sym} 2820 2730 0 0 {name=l382 lab=readyb}
+T {ready inverter} 2840 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2700 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 2700 0 0 {name=l383 lab=ready}
 C {lab_pin.sym} 3220 2700 0 0 {name=l384 lab=gnd}
-C {lab_pin.sym} 3220 2670 0 0 {name=l385 lab=en}
+C {lab_pin.sym} 3220 2670 0 0 {name=l385 lab=readyb}
 C {lab_pin.sym} 3220 2730 0 0 {name=l386 lab=gnd}
-T {holds en low until ready} 3240 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 2700 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3580 2700 0 0 {name=l387 lab=en}
+T {ready inverter} 3240 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 2700 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 2700 0 0 {name=l387 lab=below}
 C {lab_pin.sym} 3620 2700 0 0 {name=l388 lab=vstore}
 C {lab_pin.sym} 3620 2670 0 0 {name=l389 lab=vstore}
-C {lab_pin.sym} 3620 2730 0 0 {name=l390 lab=enb}
-T {enb for the tap short} 3640 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 3000 0 0 {name=l391 lab=en}
-C {lab_pin.sym} 20 3000 0 0 {name=l392 lab=gnd}
-C {lab_pin.sym} 20 2970 0 0 {name=l393 lab=enb}
-C {lab_pin.sym} 20 3030 0 0 {name=l394 lab=gnd}
-T {enb for the tap short} 40 2940 0 0 0.2 0.2 {}
-C {capa.sym} 400 3000 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 400 2970 0 0 {name=l395 lab=inp}
-C {lab_pin.sym} 400 3030 0 0 {name=l396 lab=gnd}
-T {wire load} 440 2940 0 0 0.2 0.2 {}
-C {capa.sym} 800 3000 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 800 2970 0 0 {name=l397 lab=out1}
-C {lab_pin.sym} 800 3030 0 0 {name=l398 lab=gnd}
-T {wire load} 840 2940 0 0 0.2 0.2 {}
-C {capa.sym} 1200 3000 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1200 2970 0 0 {name=l399 lab=out2}
-C {lab_pin.sym} 1200 3030 0 0 {name=l400 lab=gnd}
-T {wire load} 1240 2940 0 0 0.2 0.2 {}
-C {capa.sym} 1600 3000 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1600 2970 0 0 {name=l401 lab=en}
-C {lab_pin.sym} 1600 3030 0 0 {name=l402 lab=gnd}
-T {wire load} 1640 2940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 2730 0 0 {name=l390 lab=nor}
+T {NOR pull-up} 3640 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 3000 0 0 {name=l391 lab=readyb}
+C {lab_pin.sym} 20 3000 0 0 {name=l392 lab=vstore}
+C {lab_pin.sym} 20 2970 0 0 {name=l393 lab=nor}
+C {lab_pin.sym} 20 3030 0 0 {name=l394 lab=en}
+T {NOR pull-up} 40 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3000 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 3000 0 0 {name=l395 lab=below}
+C {lab_pin.sym} 420 3000 0 0 {name=l396 lab=gnd}
+C {lab_pin.sym} 420 2970 0 0 {name=l397 lab=en}
+C {lab_pin.sym} 420 3030 0 0 {name=l398 lab=gnd}
+T {lvt pull-downs win below 0.4 V} 440 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3000 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 3000 0 0 {name=l399 lab=readyb}
+C {lab_pin.sym} 820 3000 0 0 {name=l400 lab=gnd}
+C {lab_pin.sym} 820 2970 0 0 {name=l401 lab=en}
+C {lab_pin.sym} 820 3030 0 0 {name=l402 lab=gnd}
+T {holds en low until ready} 840 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 3000 0 0 {name=l403 lab=en}
+C {lab_pin.sym} 1220 3000 0 0 {name=l404 lab=vstore}
+C {lab_pin.sym} 1220 2970 0 0 {name=l405 lab=vstore}
+C {lab_pin.sym} 1220 3030 0 0 {name=l406 lab=enb}
+T {enb for the tap short} 1240 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3000 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 3000 0 0 {name=l407 lab=en}
+C {lab_pin.sym} 1620 3000 0 0 {name=l408 lab=gnd}
+C {lab_pin.sym} 1620 2970 0 0 {name=l409 lab=enb}
+C {lab_pin.sym} 1620 3030 0 0 {name=l410 lab=gnd}
+T {enb for the tap short} 1640 2940 0 0 0.2 0.2 {}
+C {capa.sym} 2000 3000 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2000 2970 0 0 {name=l411 lab=inp}
+C {lab_pin.sym} 2000 3030 0 0 {name=l412 lab=gnd}
+T {wire load} 2040 2940 0 0 0.2 0.2 {}
+C {capa.sym} 2400 3000 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2400 2970 0 0 {name=l413 lab=out1}
+C {lab_pin.sym} 2400 3030 0 0 {name=l414 lab=gnd}
+T {wire load} 2440 2940 0 0 0.2 0.2 {}
+C {capa.sym} 2800 3000 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2800 2970 0 0 {name=l415 lab=out2}
+C {lab_pin.sym} 2800 3030 0 0 {name=l416 lab=gnd}
+T {wire load} 2840 2940 0 0 0.2 0.2 {}
+C {capa.sym} 3200 3000 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 3200 2970 0 0 {name=l417 lab=en}
+C {lab_pin.sym} 3200 3030 0 0 {name=l418 lab=gnd}
+T {wire load} 3240 2940 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=ib}

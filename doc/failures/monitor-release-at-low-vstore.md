@@ -19,6 +19,33 @@ ready rose at 4.65 us. The tap is well below vref, so out1 should sit high and h
 
 ## Fix
 
-Open. The first stage must read as below Ua whenever its tail cannot reach vref plus one lvt Vsg, or the boost on out2 must wait for the first stage to carry current. The row stays in signoff/pending under enable_level_start and enable_level_hold.
+A guard now holds out2 low until the mirror side of the first stage carries current. MA, a short copy of ML1, pulls the node live down against MAP (about 2 nA from pbias), and MZ (lvt) clamps out2 to gnd while live is high. MAR sets live to vstore until ready, so the guard is already on when ready releases the stage. In the below state MC1 holds out2 low as before. Near the crossing the mirror side takes over the tail, live falls, and the rise copies are free to pull out2 up. A starved stage (both sides off) now reads as below Ua.
 
-Every figure in this note is from the schematic, in runs of `signoff sim` on a scratch deck, except where the sign-off run is named.
+The cold-start stand-in (ramp_t, Norton source into 10.55 pF with all four blocks, schematic) gives the first enable:
+
+| Corner, charging current | Before | After |
+|---|---|---|
+| tt, ng 1 | 1.540 V at 4.339 us | 1.543 V at 4.348 us |
+| ss_cold, ng 0.67 | 1.195 V at 4.817 us | 1.539 V at 6.407 us |
+| ff_hot, ng 1.1 | FFBEFORE | 1.570 V at 4.103 us |
+| tt, ng 0.5 | 0.902 V at 4.987 us | none, vstore settles at 1.227 V and en stays below 0.11 V |
+
+At tt the enable comes 9 ns later than before, from the drain of MZ on out2 and the gate of MA on the mirror node.
+
+| Bench (schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| monitor_fast, decision_rise | RISETT | RISESS | RISEFF |
+| monitor_fast, decision_fall | FALLTT | FALLSS | FALLFF |
+| monitor, Ua, 30 samples | UATT | 1.386 V to 1.546 V | UAFF |
+| monitor, early_en_v, 30 samples | ELTT | 0.058 V to 0.069 V | ELFF |
+| monitor, hysteresis, nominal | HYTT | 179 mV | HYFF |
+
+quiescent at tt gives iq_na = 150.4 (149.7 before).
+
+## Tried and dropped
+
+We first swapped the input pair, so that out1 high reads as above Ua and out2 high as below, with en = NOR(out2, readyb), the 14 rise copies on out2 removed and copies of the fall sensor on out2 instead. A starved stage then reads as below by construction, and the ramp reached 1.49 V 0.03 us sooner at tt. The first stage, however, had to lift out1 from near gnd to the MC1 threshold on an overdrive that grows with the ramp, and the first enable at tt came at 1.630 V. An NMOS diode from the tail that caught out1 at 0.2 V to 0.3 V brought it to 1.578 V, but decision_fall in monitor_fast reached 0.175 us at tt and 0.208 us at ss_cold even with 8 fall copies on out2.
+
+A first cut of the guard without MAR, with MA at L = 4 um and a regular MZ, still enabled at 1.196 V at ss_cold, because live had to rise from gnd on the 2 nA of MAP while the stage settled.
+
+Every figure in this note is from the schematic, in runs of `signoff sim` on a scratch deck, except where a sign-off bench is named.
