@@ -45,7 +45,7 @@ d.append(mos('pfet',P,'MSW',0.84,0.15,'rs','readyb','vstore','vstore','no boost 
 for i in range(10):
     d.append(mos('pfet',PL,f'MST{i+1}',0.42,1,'tail','rise','rs','vstore','10 copies, about 60 nA of tail at 0.36 V/us' if i==0 else 'as MST1'))
 for i in range(14):
-    d.append(mos('pfet',PL,f'MSC{i+1}',0.42,1,'out2','rise','rs','vstore','14 copies on out2, the second stage sets most of the rising delay' if i==0 else 'as MSC1'))
+    d.append(mos('pfet',PL,f'MSC{i+1}',0.42,1,'out2','rise','rs2','vstore','14 copies on out2, the second stage sets most of the rising delay' if i==0 else 'as MSC1'))
 
 # FALL BOOST
 # While vstore falls, CF pulls fall below gnd level and MF passes CF*dv/dt
@@ -72,6 +72,7 @@ d.append(mos('pfet',PL,'MC2',0.42,2,'out2','pbias','vstore','vstore','standing l
 d.append(mos('nfet',N,'MA',0.42,0.5,'live','mirror','gnd','gnd','copy of ML1, about 0.4 of its current'))
 d.append(mos('pfet',PL,'MAP',0.42,4,'live','pbias','vstore','vstore','as MC2, about 2 nA'))
 d.append(mos('pfet',P,'MAR',0.42,0.15,'live','ready','vstore','vstore','live starts high at ready'))
+d.append(mos('pfet',P,'MSW2',0.84,0.15,'rs2','live','vstore','vstore','no boost on out2 while MZ holds it'))
 d.append(mos('nfet',NL,'MZ',0.42,0.5,'out2','live','gnd','gnd','holds out2 low while the mirror side is off'))
 d.append(mos('nfet',N,'MRS',0.42,0.5,'out2','readyb','gnd','gnd','holds out2 low until ready'))
 

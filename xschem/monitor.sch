@@ -336,85 +336,85 @@ T {as MST1} 2040 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MSC1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 1500 0 0 {name=l217 lab=rise}
 C {lab_pin.sym} 2420 1500 0 0 {name=l218 lab=vstore}
-C {lab_pin.sym} 2420 1470 0 0 {name=l219 lab=rs}
+C {lab_pin.sym} 2420 1470 0 0 {name=l219 lab=rs2}
 C {lab_pin.sym} 2420 1530 0 0 {name=l220 lab=out2}
 T {14 copies on out2, the second stage sets most of the rising delay} 2440 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MSC2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 1500 0 0 {name=l221 lab=rise}
 C {lab_pin.sym} 2820 1500 0 0 {name=l222 lab=vstore}
-C {lab_pin.sym} 2820 1470 0 0 {name=l223 lab=rs}
+C {lab_pin.sym} 2820 1470 0 0 {name=l223 lab=rs2}
 C {lab_pin.sym} 2820 1530 0 0 {name=l224 lab=out2}
 T {as MSC1} 2840 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1500 0 0 {name=MSC3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 1500 0 0 {name=l225 lab=rise}
 C {lab_pin.sym} 3220 1500 0 0 {name=l226 lab=vstore}
-C {lab_pin.sym} 3220 1470 0 0 {name=l227 lab=rs}
+C {lab_pin.sym} 3220 1470 0 0 {name=l227 lab=rs2}
 C {lab_pin.sym} 3220 1530 0 0 {name=l228 lab=out2}
 T {as MSC1} 3240 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1500 0 0 {name=MSC4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 1500 0 0 {name=l229 lab=rise}
 C {lab_pin.sym} 3620 1500 0 0 {name=l230 lab=vstore}
-C {lab_pin.sym} 3620 1470 0 0 {name=l231 lab=rs}
+C {lab_pin.sym} 3620 1470 0 0 {name=l231 lab=rs2}
 C {lab_pin.sym} 3620 1530 0 0 {name=l232 lab=out2}
 T {as MSC1} 3640 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MSC5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 {name=l233 lab=rise}
 C {lab_pin.sym} 20 1800 0 0 {name=l234 lab=vstore}
-C {lab_pin.sym} 20 1770 0 0 {name=l235 lab=rs}
+C {lab_pin.sym} 20 1770 0 0 {name=l235 lab=rs2}
 C {lab_pin.sym} 20 1830 0 0 {name=l236 lab=out2}
 T {as MSC1} 40 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MSC6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1800 0 0 {name=l237 lab=rise}
 C {lab_pin.sym} 420 1800 0 0 {name=l238 lab=vstore}
-C {lab_pin.sym} 420 1770 0 0 {name=l239 lab=rs}
+C {lab_pin.sym} 420 1770 0 0 {name=l239 lab=rs2}
 C {lab_pin.sym} 420 1830 0 0 {name=l240 lab=out2}
 T {as MSC1} 440 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MSC7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1800 0 0 {name=l241 lab=rise}
 C {lab_pin.sym} 820 1800 0 0 {name=l242 lab=vstore}
-C {lab_pin.sym} 820 1770 0 0 {name=l243 lab=rs}
+C {lab_pin.sym} 820 1770 0 0 {name=l243 lab=rs2}
 C {lab_pin.sym} 820 1830 0 0 {name=l244 lab=out2}
 T {as MSC1} 840 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MSC8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1800 0 0 {name=l245 lab=rise}
 C {lab_pin.sym} 1220 1800 0 0 {name=l246 lab=vstore}
-C {lab_pin.sym} 1220 1770 0 0 {name=l247 lab=rs}
+C {lab_pin.sym} 1220 1770 0 0 {name=l247 lab=rs2}
 C {lab_pin.sym} 1220 1830 0 0 {name=l248 lab=out2}
 T {as MSC1} 1240 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=MSC9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1800 0 0 {name=l249 lab=rise}
 C {lab_pin.sym} 1620 1800 0 0 {name=l250 lab=vstore}
-C {lab_pin.sym} 1620 1770 0 0 {name=l251 lab=rs}
+C {lab_pin.sym} 1620 1770 0 0 {name=l251 lab=rs2}
 C {lab_pin.sym} 1620 1830 0 0 {name=l252 lab=out2}
 T {as MSC1} 1640 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MSC10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1800 0 0 {name=l253 lab=rise}
 C {lab_pin.sym} 2020 1800 0 0 {name=l254 lab=vstore}
-C {lab_pin.sym} 2020 1770 0 0 {name=l255 lab=rs}
+C {lab_pin.sym} 2020 1770 0 0 {name=l255 lab=rs2}
 C {lab_pin.sym} 2020 1830 0 0 {name=l256 lab=out2}
 T {as MSC1} 2040 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1800 0 0 {name=MSC11 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 1800 0 0 {name=l257 lab=rise}
 C {lab_pin.sym} 2420 1800 0 0 {name=l258 lab=vstore}
-C {lab_pin.sym} 2420 1770 0 0 {name=l259 lab=rs}
+C {lab_pin.sym} 2420 1770 0 0 {name=l259 lab=rs2}
 C {lab_pin.sym} 2420 1830 0 0 {name=l260 lab=out2}
 T {as MSC1} 2440 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MSC12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 1800 0 0 {name=l261 lab=rise}
 C {lab_pin.sym} 2820 1800 0 0 {name=l262 lab=vstore}
-C {lab_pin.sym} 2820 1770 0 0 {name=l263 lab=rs}
+C {lab_pin.sym} 2820 1770 0 0 {name=l263 lab=rs2}
 C {lab_pin.sym} 2820 1830 0 0 {name=l264 lab=out2}
 T {as MSC1} 2840 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1800 0 0 {name=MSC13 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 1800 0 0 {name=l265 lab=rise}
 C {lab_pin.sym} 3220 1800 0 0 {name=l266 lab=vstore}
-C {lab_pin.sym} 3220 1770 0 0 {name=l267 lab=rs}
+C {lab_pin.sym} 3220 1770 0 0 {name=l267 lab=rs2}
 C {lab_pin.sym} 3220 1830 0 0 {name=l268 lab=out2}
 T {as MSC1} 3240 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1800 0 0 {name=MSC14 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 1800 0 0 {name=l269 lab=rise}
 C {lab_pin.sym} 3620 1800 0 0 {name=l270 lab=vstore}
-C {lab_pin.sym} 3620 1770 0 0 {name=l271 lab=rs}
+C {lab_pin.sym} 3620 1770 0 0 {name=l271 lab=rs2}
 C {lab_pin.sym} 3620 1830 0 0 {name=l272 lab=out2}
 T {as MSC1} 3640 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CF model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
@@ -553,94 +553,100 @@ C {lab_pin.sym} 820 2700 0 0 {name=l360 lab=vstore}
 C {lab_pin.sym} 820 2670 0 0 {name=l361 lab=vstore}
 C {lab_pin.sym} 820 2730 0 0 {name=l362 lab=live}
 T {live starts high at ready} 840 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2700 0 0 {name=MZ L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2700 0 0 {name=MSW2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 2700 0 0 {name=l363 lab=live}
-C {lab_pin.sym} 1220 2700 0 0 {name=l364 lab=gnd}
-C {lab_pin.sym} 1220 2670 0 0 {name=l365 lab=out2}
-C {lab_pin.sym} 1220 2730 0 0 {name=l366 lab=gnd}
-T {holds out2 low while the mirror side is off} 1240 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=MRS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 2700 0 0 {name=l367 lab=readyb}
+C {lab_pin.sym} 1220 2700 0 0 {name=l364 lab=vstore}
+C {lab_pin.sym} 1220 2670 0 0 {name=l365 lab=vstore}
+C {lab_pin.sym} 1220 2730 0 0 {name=l366 lab=rs2}
+T {no boost on out2 while MZ holds it} 1240 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2700 0 0 {name=MZ L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 2700 0 0 {name=l367 lab=live}
 C {lab_pin.sym} 1620 2700 0 0 {name=l368 lab=gnd}
 C {lab_pin.sym} 1620 2670 0 0 {name=l369 lab=out2}
 C {lab_pin.sym} 1620 2730 0 0 {name=l370 lab=gnd}
-T {holds out2 low until ready} 1640 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2700 0 0 {name=MV1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 2700 0 0 {name=l371 lab=out2}
-C {lab_pin.sym} 2020 2700 0 0 {name=l372 lab=vstore}
-C {lab_pin.sym} 2020 2670 0 0 {name=l373 lab=vstore}
-C {lab_pin.sym} 2020 2730 0 0 {name=l374 lab=below}
-T {below Ua when high} 2040 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2700 0 0 {name=MV2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds out2 low while the mirror side is off} 1640 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2700 0 0 {name=MRS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 2700 0 0 {name=l371 lab=readyb}
+C {lab_pin.sym} 2020 2700 0 0 {name=l372 lab=gnd}
+C {lab_pin.sym} 2020 2670 0 0 {name=l373 lab=out2}
+C {lab_pin.sym} 2020 2730 0 0 {name=l374 lab=gnd}
+T {holds out2 low until ready} 2040 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2700 0 0 {name=MV1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 2700 0 0 {name=l375 lab=out2}
-C {lab_pin.sym} 2420 2700 0 0 {name=l376 lab=gnd}
-C {lab_pin.sym} 2420 2670 0 0 {name=l377 lab=below}
-C {lab_pin.sym} 2420 2730 0 0 {name=l378 lab=gnd}
-T {below inverter} 2440 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 2700 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 2700 0 0 {name=l379 lab=ready}
-C {lab_pin.sym} 2820 2700 0 0 {name=l380 lab=vstore}
-C {lab_pin.sym} 2820 2670 0 0 {name=l381 lab=vstore}
-C {lab_pin.sym} 2820 2730 0 0 {name=l382 lab=readyb}
-T {ready inverter} 2840 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 2700 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2700 0 0 {name=l376 lab=vstore}
+C {lab_pin.sym} 2420 2670 0 0 {name=l377 lab=vstore}
+C {lab_pin.sym} 2420 2730 0 0 {name=l378 lab=below}
+T {below Ua when high} 2440 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2700 0 0 {name=MV2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 2700 0 0 {name=l379 lab=out2}
+C {lab_pin.sym} 2820 2700 0 0 {name=l380 lab=gnd}
+C {lab_pin.sym} 2820 2670 0 0 {name=l381 lab=below}
+C {lab_pin.sym} 2820 2730 0 0 {name=l382 lab=gnd}
+T {below inverter} 2840 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 2700 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3180 2700 0 0 {name=l383 lab=ready}
-C {lab_pin.sym} 3220 2700 0 0 {name=l384 lab=gnd}
-C {lab_pin.sym} 3220 2670 0 0 {name=l385 lab=readyb}
-C {lab_pin.sym} 3220 2730 0 0 {name=l386 lab=gnd}
+C {lab_pin.sym} 3220 2700 0 0 {name=l384 lab=vstore}
+C {lab_pin.sym} 3220 2670 0 0 {name=l385 lab=vstore}
+C {lab_pin.sym} 3220 2730 0 0 {name=l386 lab=readyb}
 T {ready inverter} 3240 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 2700 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3580 2700 0 0 {name=l387 lab=below}
-C {lab_pin.sym} 3620 2700 0 0 {name=l388 lab=vstore}
-C {lab_pin.sym} 3620 2670 0 0 {name=l389 lab=vstore}
-C {lab_pin.sym} 3620 2730 0 0 {name=l390 lab=nor}
-T {NOR pull-up} 3640 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 3000 0 0 {name=l391 lab=readyb}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 2700 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 2700 0 0 {name=l387 lab=ready}
+C {lab_pin.sym} 3620 2700 0 0 {name=l388 lab=gnd}
+C {lab_pin.sym} 3620 2670 0 0 {name=l389 lab=readyb}
+C {lab_pin.sym} 3620 2730 0 0 {name=l390 lab=gnd}
+T {ready inverter} 3640 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 3000 0 0 {name=l391 lab=below}
 C {lab_pin.sym} 20 3000 0 0 {name=l392 lab=vstore}
-C {lab_pin.sym} 20 2970 0 0 {name=l393 lab=nor}
-C {lab_pin.sym} 20 3030 0 0 {name=l394 lab=en}
+C {lab_pin.sym} 20 2970 0 0 {name=l393 lab=vstore}
+C {lab_pin.sym} 20 3030 0 0 {name=l394 lab=nor}
 T {NOR pull-up} 40 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3000 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 3000 0 0 {name=l395 lab=below}
-C {lab_pin.sym} 420 3000 0 0 {name=l396 lab=gnd}
-C {lab_pin.sym} 420 2970 0 0 {name=l397 lab=en}
-C {lab_pin.sym} 420 3030 0 0 {name=l398 lab=gnd}
-T {lvt pull-downs win below 0.4 V} 440 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3000 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 3000 0 0 {name=l399 lab=readyb}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3000 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 3000 0 0 {name=l395 lab=readyb}
+C {lab_pin.sym} 420 3000 0 0 {name=l396 lab=vstore}
+C {lab_pin.sym} 420 2970 0 0 {name=l397 lab=nor}
+C {lab_pin.sym} 420 3030 0 0 {name=l398 lab=en}
+T {NOR pull-up} 440 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3000 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 3000 0 0 {name=l399 lab=below}
 C {lab_pin.sym} 820 3000 0 0 {name=l400 lab=gnd}
 C {lab_pin.sym} 820 2970 0 0 {name=l401 lab=en}
 C {lab_pin.sym} 820 3030 0 0 {name=l402 lab=gnd}
-T {holds en low until ready} 840 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 3000 0 0 {name=l403 lab=en}
-C {lab_pin.sym} 1220 3000 0 0 {name=l404 lab=vstore}
-C {lab_pin.sym} 1220 2970 0 0 {name=l405 lab=vstore}
-C {lab_pin.sym} 1220 3030 0 0 {name=l406 lab=enb}
-T {enb for the tap short} 1240 2940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3000 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt pull-downs win below 0.4 V} 840 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 3000 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 3000 0 0 {name=l403 lab=readyb}
+C {lab_pin.sym} 1220 3000 0 0 {name=l404 lab=gnd}
+C {lab_pin.sym} 1220 2970 0 0 {name=l405 lab=en}
+C {lab_pin.sym} 1220 3030 0 0 {name=l406 lab=gnd}
+T {holds en low until ready} 1240 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3000 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 3000 0 0 {name=l407 lab=en}
-C {lab_pin.sym} 1620 3000 0 0 {name=l408 lab=gnd}
-C {lab_pin.sym} 1620 2970 0 0 {name=l409 lab=enb}
-C {lab_pin.sym} 1620 3030 0 0 {name=l410 lab=gnd}
+C {lab_pin.sym} 1620 3000 0 0 {name=l408 lab=vstore}
+C {lab_pin.sym} 1620 2970 0 0 {name=l409 lab=vstore}
+C {lab_pin.sym} 1620 3030 0 0 {name=l410 lab=enb}
 T {enb for the tap short} 1640 2940 0 0 0.2 0.2 {}
-C {capa.sym} 2000 3000 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2000 2970 0 0 {name=l411 lab=inp}
-C {lab_pin.sym} 2000 3030 0 0 {name=l412 lab=gnd}
-T {wire load} 2040 2940 0 0 0.2 0.2 {}
-C {capa.sym} 2400 3000 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2400 2970 0 0 {name=l413 lab=out1}
-C {lab_pin.sym} 2400 3030 0 0 {name=l414 lab=gnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3000 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 3000 0 0 {name=l411 lab=en}
+C {lab_pin.sym} 2020 3000 0 0 {name=l412 lab=gnd}
+C {lab_pin.sym} 2020 2970 0 0 {name=l413 lab=enb}
+C {lab_pin.sym} 2020 3030 0 0 {name=l414 lab=gnd}
+T {enb for the tap short} 2040 2940 0 0 0.2 0.2 {}
+C {capa.sym} 2400 3000 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2400 2970 0 0 {name=l415 lab=inp}
+C {lab_pin.sym} 2400 3030 0 0 {name=l416 lab=gnd}
 T {wire load} 2440 2940 0 0 0.2 0.2 {}
-C {capa.sym} 2800 3000 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2800 2970 0 0 {name=l415 lab=out2}
-C {lab_pin.sym} 2800 3030 0 0 {name=l416 lab=gnd}
+C {capa.sym} 2800 3000 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2800 2970 0 0 {name=l417 lab=out1}
+C {lab_pin.sym} 2800 3030 0 0 {name=l418 lab=gnd}
 T {wire load} 2840 2940 0 0 0.2 0.2 {}
-C {capa.sym} 3200 3000 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 3200 2970 0 0 {name=l417 lab=en}
-C {lab_pin.sym} 3200 3030 0 0 {name=l418 lab=gnd}
+C {capa.sym} 3200 3000 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 3200 2970 0 0 {name=l419 lab=out2}
+C {lab_pin.sym} 3200 3030 0 0 {name=l420 lab=gnd}
 T {wire load} 3240 2940 0 0 0.2 0.2 {}
+C {capa.sym} 3600 3000 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 3600 2970 0 0 {name=l421 lab=en}
+C {lab_pin.sym} 3600 3030 0 0 {name=l422 lab=gnd}
+T {wire load} 3640 2940 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=ib}

@@ -27,20 +27,24 @@ The cold-start stand-in (ramp_t, Norton source into 10.55 pF with all four block
 |---|---|---|
 | tt, ng 1 | 1.540 V at 4.339 us | 1.543 V at 4.348 us |
 | ss_cold, ng 0.67 | 1.195 V at 4.817 us | 1.539 V at 6.407 us |
-| ff_hot, ng 1.1 | FFBEFORE | 1.570 V at 4.103 us |
+| ff_hot, ng 1.1 | 1.569 V at 4.098 us | 1.570 V at 4.103 us |
 | tt, ng 0.5 | 0.902 V at 4.987 us | none, vstore settles at 1.227 V and en stays below 0.11 V |
 
 At tt the enable comes 9 ns later than before, from the drain of MZ on out2 and the gate of MA on the mirror node.
 
 | Bench (schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| monitor_fast, decision_rise | RISETT | RISESS | RISEFF |
-| monitor_fast, decision_fall | FALLTT | FALLSS | FALLFF |
-| monitor, Ua, 30 samples | UATT | 1.386 V to 1.546 V | UAFF |
-| monitor, early_en_v, 30 samples | ELTT | 0.058 V to 0.069 V | ELFF |
-| monitor, hysteresis, nominal | HYTT | 179 mV | HYFF |
+| monitor_fast, decision_rise | 0.055 us | 0.120 us | 0.070 us |
+| monitor_fast, decision_fall | 0.103 us | 0.102 us | 0.149 us |
+| monitor, Ua, 30 samples | 1.430 V to 1.608 V | 1.386 V to 1.546 V | 1.412 V to 1.619 V |
+| monitor, early_en_v, 30 samples | 0.022 V to 0.047 V | 0.058 V to 0.069 V | 0.010 V to 0.049 V |
+| monitor, hysteresis, nominal | 175 mV | 179 mV | 157 mV |
 
 quiescent at tt gives iq_na = 150.4 (149.7 before).
+
+## Charge on the ramp
+
+While MZ holds out2 low, the 14 rise copies on out2 only drive current into gnd. They are now fed through MSW2, which live keeps off, so they start only near the crossing. On ramp_t at tt the monitor takes 0.304 pC up to 1.49 V in place of 0.394 pC, vstore reaches 1.49 V at 4.160 us in place of 4.182 us, and the first enable comes at 4.329 us (1.544 V). With MSW2 in place monitor_fast gives decision_rise of 0.058, 0.121 and 0.070 us and decision_fall of 0.103, 0.102 and 0.149 us at tt, ss_cold and ff_hot, ramp_t at ss_cold enables at 1.545 V, at tt with ng 0.5 en stays below 0.11 V, and iq_na at tt is 150.4. The monitor bench with samples was run before MSW2 was added.
 
 ## Tried and dropped
 
