@@ -37,8 +37,9 @@ d.append(mos('pfet',P,'MQ',0.42,0.15,'out1','ready','tail','vstore','holds out1 
 # while vstore rises, and the copies add that current to the tail and the
 # second-stage load. With vstore still or falling the line sits near vstore
 # and the copies are off, so the boost costs no standing current. MSW keeps
-# the copies off until ready, because before ready out2 is held low and the
-# boost would only cost charge.
+# the tail copies off until ready, because before ready out2 is held low and
+# the boost would only cost charge. The copies on out2 wait for MSW2, which
+# stays off while MZ holds out2 low.
 d.append(mos('pfet',PL,'MSD',0.42,1,'rise','rise','vstore','vstore','rise sensor diode, unit of the copies'))
 d.append(mim('CS',2.5,2.5,'rise','gnd','12.5 fF, about 7 nA at 0.5 V/us'))
 d.append(mos('pfet',P,'MSW',0.84,0.15,'rs','readyb','vstore','vstore','no boost before ready'))
@@ -69,8 +70,8 @@ d.append(mos('pfet',PL,'MC2',0.42,2,'out2','pbias','vstore','vstore','standing l
 # carries no current, for example when ready rises with the tail still
 # settling at a low storage node. The rise copies would then pull out2 up.
 # MZ holds out2 low until the mirror side carries a few nanoamps.
-d.append(mos('nfet',N,'MA',0.42,0.5,'live','mirror','gnd','gnd','copy of ML1, about 0.4 of its current'))
-d.append(mos('pfet',PL,'MAP',0.42,4,'live','pbias','vstore','vstore','as MC2, about 2 nA'))
+d.append(mos('nfet',N,'MA',0.42,0.5,'live','mirror','gnd','gnd','short copy of ML1, about 3 times its current, so live falls ahead of the crossing'))
+d.append(mos('pfet',PL,'MAP',0.42,4,'live','pbias','vstore','vstore','weak pull-up, half of MC2'))
 d.append(mos('pfet',P,'MAR',0.42,0.15,'live','ready','vstore','vstore','live starts high at ready'))
 d.append(mos('pfet',P,'MSW2',0.84,0.15,'rs2','live','vstore','vstore','no boost on out2 while MZ holds it'))
 d.append(mos('nfet',NL,'MZ',0.42,0.5,'out2','live','gnd','gnd','holds out2 low while the mirror side is off'))

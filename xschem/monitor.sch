@@ -540,13 +540,13 @@ C {lab_pin.sym} -20 2700 0 0 {name=l351 lab=mirror}
 C {lab_pin.sym} 20 2700 0 0 {name=l352 lab=gnd}
 C {lab_pin.sym} 20 2670 0 0 {name=l353 lab=live}
 C {lab_pin.sym} 20 2730 0 0 {name=l354 lab=gnd}
-T {copy of ML1, about 0.4 of its current} 40 2640 0 0 0.2 0.2 {}
+T {short copy of ML1, about 3 times its current, so live falls ahead of the crossing} 40 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2700 0 0 {name=MAP L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 2700 0 0 {name=l355 lab=pbias}
 C {lab_pin.sym} 420 2700 0 0 {name=l356 lab=vstore}
 C {lab_pin.sym} 420 2670 0 0 {name=l357 lab=vstore}
 C {lab_pin.sym} 420 2730 0 0 {name=l358 lab=live}
-T {as MC2, about 2 nA} 440 2640 0 0 0.2 0.2 {}
+T {weak pull-up, half of MC2} 440 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2700 0 0 {name=MAR L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 2700 0 0 {name=l359 lab=ready}
 C {lab_pin.sym} 820 2700 0 0 {name=l360 lab=vstore}
