@@ -16,7 +16,7 @@ The cases below come from the Design review of the harvester plan, which was wri
      - Cold start at tt, -10 dBm. The bias wakes near 0.8 V and vstore reaches Umin about 1 us later, while the reference still needs about 3 us. With vref low, both taps sit above it, so en rises early and the shunt turns on. A check of the first enable time alone passes.
      - serious
      - bias drives ready, which holds en and the shunt gate low until ib and vref are within 2 %. The start-up circuit precharges the mirror gates and vref.
-     - top_hold and top_start print v_enable_v (project rows, 1.35 V to 1.65 V), ref_start prints t_ready_us (project row, 0.5 us). At tt v_enable_v is 1.542 V (1.165 V at ss_cold, listed) and t_ready_us 0.66 us (missed, listed).
+     - top_hold and top_start print v_enable_v (project rows, 1.35 V to 1.65 V), ref_start prints t_ready_us (project row, 0.5 us). At tt v_enable_v is 1.546 V (1.517 V to 1.624 V over the corners) and t_ready_us 0.66 us (missed, listed).
    * - R2
      - A -2 dBm start from 0 V and a -10 to -2 dBm step. vstore rises at about 8 V/us and passes 1.95 V within 0.25 us, while a 10 nA OTA slews the shunt gate at about 0.1 V/us.
      - serious
@@ -31,7 +31,7 @@ The cases below come from the Design review of the harvester plan, which was wri
      - Reference start-up at ss_cold, 0 C. The beta multiplier wakes near 1.0 V, and vref then slews 0.5 V on 8 nA into 70 fF, which takes 4.4 us against the 3 us row.
      - serious
      - The start-up circuit precharges vref and the mirror gates. The core wakes near 1.0 V at ss_cold at the latest.
-     - ref_start prints t_settle_us (locked row ref_startup, 3 us) with vref loaded by the real input devices. 2.38 us at tt, 3.30 us at ss_cold (listed).
+     - ref_start prints t_settle_us (locked row ref_startup, 3 us) with vref loaded by the real input devices. 2.42 us at tt, 3.29 us at ss_cold (listed).
    * - R5
      - Clamp phase margin with the loop broken at the OTA output. The break point carries the Miller capacitor and the highest impedance, so the margin reads 7 or 76 degrees instead of 70, and a Norton pair of plus and minus 10 mV is below the averaging accuracy.
      - serious
@@ -51,7 +51,7 @@ The cases below come from the Design review of the harvester plan, which was wri
      - The chain stores charge too. By energy it adds to Cst, so Ua needs 24 pC and a 6 uA mean, not 20 pC at 5 uA, and a model that charges Cst alone reads short.
      - minor
      - The budget is 24 pC. The model charges the chain's capacitors at their share of vstore.
-     - The model is not built yet. top_hold prints t_enable_us on transistors at every corner (project row hold_charge_time). 4.30 us at tt, 5.16 us at ss_cold (listed).
+     - The model is not built yet. top_hold prints t_enable_us on transistors at every corner (project row hold_charge_time). 4.29 us at tt, 6.95 us at ss_cold (listed).
    * - R9
      - Miller injection in a cold start. A 25 fF capacitor at 0.8 V/us injects 20 nA, more than the OTA sinks, so at ff_hot the shunt takes charging current before Ua.
      - minor
@@ -61,7 +61,7 @@ The cases below come from the Design review of the harvester plan, which was wri
      - The model keeps Vr fixed while the node charges. At ss_cold, -11 dBm, it then draws about 61 uA near 0 V, which would need 890 uW from a 79 uW source, and reaches Ua in 2.3 us where the transistors need about 7 us.
      - serious
      - The model's match gain must follow the multiplier's loading, fitted from 0 V upwards, and the charging budget is redone from input power. Transistor charging time is judged at every corner.
-     - Project row hold_charge_time (top_hold t_enable_us at most 4 us at every corner). The model is not built yet. 5.16 us at ss_cold (listed).
+     - Project row hold_charge_time (top_hold t_enable_us at most 4 us at every corner). The model is not built yet. 6.95 us at ss_cold (listed).
    * - C2
      - The match drives rf with no pad, ESD or bond capacitance. At ss_cold a 100 fF pad takes the input to about 220 fF, the Q = 30 inductor then passes only about 51 % and the multiplier gives about 2.8 uA.
      - serious

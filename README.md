@@ -32,11 +32,11 @@ Every figure below is from the schematic (no layout exists yet) and comes from o
 
 | Figure | Bench and figure | tt | Limit |
 |---|---|---|---|
-| First enable after a cold start at -10 dBm, tag load | top_start t_enable_us | 4.30 us | at most 4 us (missed) |
-| vstore at the first enable | top_start v_enable_v | 1.542 V | 1.35 V to 1.65 V |
+| First enable after a cold start at -10 dBm, tag load | top_start t_enable_us | 4.29 us | at most 4 us (missed) |
+| vstore at the first enable | top_start v_enable_v | 1.546 V | 1.35 V to 1.65 V |
 | Lowest vstore after the first enable | top_start v_low_v | 1.277 V | at least 1.1 V |
-| Highest vstore in the cold start | top_start v_high_v | 1.542 V | at most 1.95 V |
-| Highest vstore, and lowest over the last 5 us, tag idle | top_hold v_store_v | 1.810 V, 1.745 V | 1.65 V to 1.95 V |
+| Highest vstore in the cold start | top_start v_high_v | 1.546 V | at most 1.95 V |
+| Highest vstore, and lowest over the last 5 us, tag idle | top_hold v_store_v | 1.809 V, 1.745 V | 1.65 V to 1.95 V |
 | Multiplier output into 1.65 V at -10 dBm | mult iout_ua | 4.51 uA (3.00 uA at ss_cold) | at least 3 uA |
 | Power into rf, available power | mult pin_uw, pavail_uw | 55.4 uW, 100.1 uW | |
 | Stage-8 over stage-1 increment, -15 dBm, 1.0 V | mult stage_ratio | 1.00 | at least 0.8 |
@@ -46,12 +46,12 @@ Every figure below is from the schematic (no layout exists yet) and comes from o
 | Clamp loop phase margin at -10 and -2 dBm | clamp_loop pm_deg | 96 deg, 105 deg | at least 45 deg |
 | Load-step overshoot at -10 and -2 dBm | clamp_loop step_overshoot_pct | 1.15 %, 1.11 % | at most 25 % |
 | Clamp charge on a 0.35 V/us ramp to 1.5 V | clamp_charge ceff_ff | 438 fF | at most 150 fF (missed) |
-| Ua and Umin on a 1 V/ms ramp | monitor ua_v, umin_v | 1.491 V, 1.318 V | Ua 1.35 V to 1.65 V |
-| Hysteresis | monitor hyst_mv | 174 mV | 150 mV to 250 mV |
-| en after the tap crosses vref at 0.5 V/us, rising and falling | monitor_fast en_delay_rise_us, en_delay_fall_us | 0.052 us, 0.107 us | at most 0.15 us |
-| Quiescent current at 1.5 V | quiescent iq_na | 149.7 nA | at most 200 nA |
-| Reference settling, ready after wake-up | ref_start t_settle_us, t_ready_us | 2.38 us, 0.66 us | 3 us, 0.5 us (ready missed) |
-| vref deviation after ready on a 0.5 V/us rise and fall | ref_ramp vref_rise_dev_pct, vref_fall_dev_pct | 31.4 %, 15.4 % | at most 2.5 % (missed) |
+| Ua and Umin on a 1 V/ms ramp | monitor ua_v, umin_v | 1.493 V, 1.318 V | Ua 1.35 V to 1.65 V |
+| Hysteresis | monitor hyst_mv | 175 mV | 150 mV to 250 mV |
+| en after the tap crosses vref at 0.5 V/us, rising and falling | monitor_fast en_delay_rise_us, en_delay_fall_us | 0.058 us, 0.103 us | at most 0.15 us |
+| Quiescent current at 1.5 V | quiescent iq_na | 150.4 nA | at most 200 nA |
+| Reference settling, ready after wake-up | ref_start t_settle_us, t_ready_us | 2.42 us, 0.66 us | 3 us, 0.5 us (ready missed) |
+| vref deviation after ready on a 0.5 V/us rise and fall | ref_ramp vref_rise_dev_pct, vref_fall_dev_pct | 32.0 %, 15.3 % | at most 2.5 % (missed) |
 | vref, 30 samples | vref_spread vref_v | 0.375 V to 0.408 V | 0.3805 V to 0.4001 V (missed) |
 | Peak in a -2 dBm start from 0 V | overload_start v_peak_v | 2.38 V | at most 1.95 V (missed) |
 | Peak after a -10 to -2 dBm step | overload_step v_peak_v | 2.36 V | at most 1.95 V (missed) |
@@ -59,7 +59,7 @@ Every figure below is from the schematic (no layout exists yet) and comes from o
 
 ## Open items
 
-This is a first cut on transistors. The multiplier is not drawn yet, so every figure comes from the schematic, and the real-number model is not built. The cold start at tt misses its 4 us (main_cold_start) by 0.30 us. The blocks take about 2.3 pC from the storage node before Ua, and the reference is still about 4 % high when the node passes 1.45 V (doc/failures/bias-kick-overdrive.md, doc/failures/top-cold-start-time.md). At ss_cold the first enable comes early, at 1.165 V. The clamp OTA turns on slowly from a cold start, so the overload cases pass 1.95 V and clamp_sink fails at ss_cold. The release with RF off comes too late, and the reference spreads more than 2.5 %. Each of these stands in signoff/pending with its figure and cause, and doc/failures/ holds the notes on what was tried.
+This is a first cut on transistors. The multiplier is not drawn yet, so every figure comes from the schematic, and the real-number model is not built. The cold start at tt misses its 4 us (main_cold_start) by 0.29 us. The blocks take about 2.2 pC from the storage node before Ua, and the reference is still about 4 % high when the node passes 1.45 V (doc/failures/bias-kick-overdrive.md, doc/failures/top-cold-start-time.md). The clamp OTA turns on slowly from a cold start, so the overload cases pass 1.95 V and clamp_sink fails at ss_cold. The release with RF off comes too late, and the reference spreads more than 2.5 %. Each of these stands in signoff/pending with its figure and cause, and doc/failures/ holds the notes on what was tried.
 
 ## Set-up and use
 

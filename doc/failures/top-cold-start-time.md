@@ -42,7 +42,7 @@ The -15 dBm point with a low held voltage loads the multiplier about as the -10 
 
 ## Where it stands
 
-With the 1.65 V tuning and the cells of the second round, the sign-off run of 2026-12-25 gives the first enable at tt at 4.30 us, with vstore at 1.542 V (top_start, schematic). A scratch copy of top_start with a 0 V source in each block's supply, run beside a second multiplier and match into Cst alone, shows where the time goes (`signoff sim`, tt, schematic):
+With the 1.65 V tuning and the cells of the second round, the sign-off runs of 2026-12-25 give the first enable at tt at 4.30 us with vstore at 1.542 V, and at 4.29 us with 1.546 V once the monitor's out2 guard is in (top_start, schematic). A scratch copy of top_start, run before the guard, with a 0 V source in each block's supply, run beside a second multiplier and match into Cst alone, shows where the time goes (`signoff sim`, tt, schematic):
 
 | | 0 V to 1.49 V |
 |---|---|
@@ -54,6 +54,6 @@ With the 1.65 V tuning and the cells of the second round, the sign-off run of 20
 | bias | 0.82 pC | about 500 nA for 1 us around the start-up kick, then 150 nA |
 | vref | 0.40 pC | up to 700 nA while the kick overdrives ib_ref |
 | clamp | 0.69 pC | slew-path capacitor C11 0.32 pC, divider 0.17 pC, Miller capacitor and shunt drain 0.13 pC |
-| monitor | 0.39 pC | rise boost and divider capacitors, 180 nA to 220 nA after ready |
+| monitor | 0.39 pC | rise boost and divider capacitors, 180 nA to 220 nA after ready (about 0.30 pC with the guard, in the stand-in below) |
 
 The split of the clamp comes from a scratch deck that charges 10.55 pF from a Norton stand-in of the multiplier with all four blocks in place. In the same deck en comes at 1.540 V, about 50 mV above the monitor's Ua on a 1 V/ms ramp, because vref is still about 4 % high at 1.45 V (bias-kick-overdrive.md). With an ideal 0.39 V reference the first enable moves from 4.34 us to 4.16 us. In a third copy of that deck the bias and the reference were replaced by ideal stand-ins (120 nA of DC draw from 0.8 V up, ib_clamp and ib_mon of 6 nA, vref at 0.39 V, a scratch check only), and vstore still took 3.96 us to reach 1.49 V, because the clamp took 0.68 pC and the monitor 0.44 pC. The row therefore needs a reference that has settled by about 1.35 V and also roughly 1 pC less block charge, mostly in the clamp and the monitor, where the plan budgets 0.05 us of block current in all. It stays in signoff/pending.
