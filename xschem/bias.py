@@ -42,18 +42,15 @@ d.append(mos('nfet',N,'MLV2',0.42,4,'lv','na','gnd','gnd','about 0.1 unit throug
 d.append(mim('CSTB',2,2,'vstore','stb','holds stb high on a fast power-up'))
 
 # READY
-# once the core runs y charges through RY into CY, and ready rises a fixed
-# share of RC after the kick, whatever the kick's overshoot and the supply
-# ramp do. A delay charged by a copy of the core current was tried first,
-# and the microamp overshoot right after the kick charged it at once. MRL
-# latches ready, so a later supply ramp cannot pull y under the trip point
-d.append(mos('pfet',PL,'MYE',0.84,0.35,'ye','stb','vstore','vstore','enables the delay once the core runs, lvt for full drive at 1.1 V'))
-d.append(mos('pfet',PL,'MYD',4,0.5,'yd','yd','ye','ye','wide diode, lowers the end point of y a little, own n-well'))
-d.append(res('RY1',2000,'yd','yr','gnd','2 x 2000 um, 3.6 Mohm, about 0.5 us with CY'))
-d.append(res('RY2',2000,'yr','y','gnd','second segment'))
-d.append(mim('CY',5.65,5.65,'y','gnd','ready delay, about 70 fF, sets ready at 0.5 us after wake-up at ff_hot'))
+# y is charged by a copy of the core current once the core runs and the kick
+# has ended, so ready follows the core out of the kick at every corner. y
+# carries only device and wire capacitance, because every node that follows
+# vstore after ready is paid for in the cold start. MRL latches ready, so a
+# later supply ramp cannot pull y under the trip point
+d.append(mos('pfet',PL,'MYC',wp,1,'yc','pg','vstore','vstore','about two units, small gate on pg'))
+d.append(mos('nfet',NL,'MYS',0.42,0.15,'y','zb','yc','gnd','off while zb is low, so the delay starts at the end of the kick'))
 d.append(mos('nfet',N,'MYR',0.42,0.15,'y','kick','gnd','gnd','clears the delay while kick is high'))
-d.append(mos('nfet',NL,'MYL',1,0.5,'y','stb','gnd','gnd','holds y low until the core runs, stronger than MRL'))
+d.append(mos('nfet',NL,'MYL',1,0.5,'y','stb','gnd','gnd','holds y low until the core runs'))
 d.append(mos('pfet',PL,'MR1',0.42,2,'yb','y','vstore','vstore','ready inverter, weak pull-up for a trip point under vstore/2'))
 d.append(mos('nfet',NL,'MR2',1,0.5,'yb','y','gnd','gnd','ready inverter'))
 d.append(mos('pfet',PL,'MRL',0.42,4,'y','yb','vstore','vstore','latches y high once ready, weaker than MYR and MYL'))

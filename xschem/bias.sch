@@ -157,94 +157,80 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CSTB model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1600 870 0 0 {name=l99 lab=vstore}
 C {lab_pin.sym} 1600 930 0 0 {name=l100 lab=stb}
 T {holds stb high on a fast power-up} 1640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MYE L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 900 0 0 {name=l101 lab=stb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MYC L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 900 0 0 {name=l101 lab=pg}
 C {lab_pin.sym} 2020 900 0 0 {name=l102 lab=vstore}
 C {lab_pin.sym} 2020 870 0 0 {name=l103 lab=vstore}
-C {lab_pin.sym} 2020 930 0 0 {name=l104 lab=ye}
-T {enables the delay once the core runs, lvt for full drive at 1.1 V} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 900 0 0 {name=MYD L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 900 0 0 {name=l105 lab=yd}
-C {lab_pin.sym} 2420 900 0 0 {name=l106 lab=ye}
-C {lab_pin.sym} 2420 870 0 0 {name=l107 lab=ye}
-C {lab_pin.sym} 2420 930 0 0 {name=l108 lab=yd}
-T {wide diode, lowers the end point of y a little, own n-well} 2440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=RY1 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l109 lab=yd}
-C {lab_pin.sym} 0 1230 0 0 {name=l110 lab=yr}
-C {lab_pin.sym} -20 1200 0 0 {name=l111 lab=gnd}
-T {2 x 2000 um, 3.6 Mohm, about 0.5 us with CY} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1200 0 0 {name=RY2 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 1170 0 0 {name=l112 lab=yr}
-C {lab_pin.sym} 400 1230 0 0 {name=l113 lab=y}
-C {lab_pin.sym} 380 1200 0 0 {name=l114 lab=gnd}
-T {second segment} 440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CY model=cap_mim_m3_1 W=5.65 L=5.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l115 lab=y}
-C {lab_pin.sym} 800 1230 0 0 {name=l116 lab=gnd}
-T {ready delay, about 70 fF, sets ready at 0.5 us after wake-up at ff_hot} 840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MYR L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 1200 0 0 {name=l117 lab=kick}
-C {lab_pin.sym} 1220 1200 0 0 {name=l118 lab=gnd}
-C {lab_pin.sym} 1220 1170 0 0 {name=l119 lab=y}
-C {lab_pin.sym} 1220 1230 0 0 {name=l120 lab=gnd}
-T {clears the delay while kick is high} 1240 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MYL L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1200 0 0 {name=l121 lab=stb}
-C {lab_pin.sym} 1620 1200 0 0 {name=l122 lab=gnd}
-C {lab_pin.sym} 1620 1170 0 0 {name=l123 lab=y}
-C {lab_pin.sym} 1620 1230 0 0 {name=l124 lab=gnd}
-T {holds y low until the core runs, stronger than MRL} 1640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=MR1 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 1200 0 0 {name=l125 lab=y}
-C {lab_pin.sym} 2020 1200 0 0 {name=l126 lab=vstore}
-C {lab_pin.sym} 2020 1170 0 0 {name=l127 lab=vstore}
-C {lab_pin.sym} 2020 1230 0 0 {name=l128 lab=yb}
-T {ready inverter, weak pull-up for a trip point under vstore/2} 2040 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MR2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 1200 0 0 {name=l129 lab=y}
-C {lab_pin.sym} 2420 1200 0 0 {name=l130 lab=gnd}
-C {lab_pin.sym} 2420 1170 0 0 {name=l131 lab=yb}
-C {lab_pin.sym} 2420 1230 0 0 {name=l132 lab=gnd}
-T {ready inverter} 2440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MRL L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 1500 0 0 {name=l133 lab=yb}
-C {lab_pin.sym} 20 1500 0 0 {name=l134 lab=vstore}
-C {lab_pin.sym} 20 1470 0 0 {name=l135 lab=vstore}
-C {lab_pin.sym} 20 1530 0 0 {name=l136 lab=y}
-T {latches y high once ready, weaker than MYR and MYL} 40 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MR3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1500 0 0 {name=l137 lab=yb}
-C {lab_pin.sym} 420 1500 0 0 {name=l138 lab=vstore}
-C {lab_pin.sym} 420 1470 0 0 {name=l139 lab=vstore}
-C {lab_pin.sym} 420 1530 0 0 {name=l140 lab=ready}
-T {ready driver} 440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1500 0 0 {name=MR4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1500 0 0 {name=l141 lab=yb}
-C {lab_pin.sym} 820 1500 0 0 {name=l142 lab=gnd}
-C {lab_pin.sym} 820 1470 0 0 {name=l143 lab=ready}
-C {lab_pin.sym} 820 1530 0 0 {name=l144 lab=gnd}
-T {ready driver, lvt so ready is held low at low vstore} 840 1440 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1500 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1200 1470 0 0 {name=l145 lab=pg}
-C {lab_pin.sym} 1200 1530 0 0 {name=l146 lab=vstore}
-T {wire load, PMOS line referenced to vstore} 1240 1440 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1500 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1600 1470 0 0 {name=l147 lab=na}
-C {lab_pin.sym} 1600 1530 0 0 {name=l148 lab=gnd}
+C {lab_pin.sym} 2020 930 0 0 {name=l104 lab=yc}
+T {about two units, small gate on pg} 2040 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 900 0 0 {name=MYS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 900 0 0 {name=l105 lab=zb}
+C {lab_pin.sym} 2420 900 0 0 {name=l106 lab=gnd}
+C {lab_pin.sym} 2420 870 0 0 {name=l107 lab=y}
+C {lab_pin.sym} 2420 930 0 0 {name=l108 lab=yc}
+T {off while zb is low, so the delay starts at the end of the kick} 2440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MYR L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 0 {name=l109 lab=kick}
+C {lab_pin.sym} 20 1200 0 0 {name=l110 lab=gnd}
+C {lab_pin.sym} 20 1170 0 0 {name=l111 lab=y}
+C {lab_pin.sym} 20 1230 0 0 {name=l112 lab=gnd}
+T {clears the delay while kick is high} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MYL L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 1200 0 0 {name=l113 lab=stb}
+C {lab_pin.sym} 420 1200 0 0 {name=l114 lab=gnd}
+C {lab_pin.sym} 420 1170 0 0 {name=l115 lab=y}
+C {lab_pin.sym} 420 1230 0 0 {name=l116 lab=gnd}
+T {holds y low until the core runs} 440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=MR1 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 1200 0 0 {name=l117 lab=y}
+C {lab_pin.sym} 820 1200 0 0 {name=l118 lab=vstore}
+C {lab_pin.sym} 820 1170 0 0 {name=l119 lab=vstore}
+C {lab_pin.sym} 820 1230 0 0 {name=l120 lab=yb}
+T {ready inverter, weak pull-up for a trip point under vstore/2} 840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MR2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1200 0 0 {name=l121 lab=y}
+C {lab_pin.sym} 1220 1200 0 0 {name=l122 lab=gnd}
+C {lab_pin.sym} 1220 1170 0 0 {name=l123 lab=yb}
+C {lab_pin.sym} 1220 1230 0 0 {name=l124 lab=gnd}
+T {ready inverter} 1240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MRL L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1200 0 0 {name=l125 lab=yb}
+C {lab_pin.sym} 1620 1200 0 0 {name=l126 lab=vstore}
+C {lab_pin.sym} 1620 1170 0 0 {name=l127 lab=vstore}
+C {lab_pin.sym} 1620 1230 0 0 {name=l128 lab=y}
+T {latches y high once ready, weaker than MYR and MYL} 1640 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MR3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 1200 0 0 {name=l129 lab=yb}
+C {lab_pin.sym} 2020 1200 0 0 {name=l130 lab=vstore}
+C {lab_pin.sym} 2020 1170 0 0 {name=l131 lab=vstore}
+C {lab_pin.sym} 2020 1230 0 0 {name=l132 lab=ready}
+T {ready driver} 2040 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MR4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 1200 0 0 {name=l133 lab=yb}
+C {lab_pin.sym} 2420 1200 0 0 {name=l134 lab=gnd}
+C {lab_pin.sym} 2420 1170 0 0 {name=l135 lab=ready}
+C {lab_pin.sym} 2420 1230 0 0 {name=l136 lab=gnd}
+T {ready driver, lvt so ready is held low at low vstore} 2440 1140 0 0 0.2 0.2 {}
+C {capa.sym} 0 1500 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 0 1470 0 0 {name=l137 lab=pg}
+C {lab_pin.sym} 0 1530 0 0 {name=l138 lab=vstore}
+T {wire load, PMOS line referenced to vstore} 40 1440 0 0 0.2 0.2 {}
+C {capa.sym} 400 1500 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 400 1470 0 0 {name=l139 lab=na}
+C {lab_pin.sym} 400 1530 0 0 {name=l140 lab=gnd}
+T {wire load} 440 1440 0 0 0.2 0.2 {}
+C {capa.sym} 800 1500 0 0 {name=CW3 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 800 1470 0 0 {name=l141 lab=ready}
+C {lab_pin.sym} 800 1530 0 0 {name=l142 lab=gnd}
+T {wire load} 840 1440 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1500 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1200 1470 0 0 {name=l143 lab=y}
+C {lab_pin.sym} 1200 1530 0 0 {name=l144 lab=gnd}
+T {wire load} 1240 1440 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1500 0 0 {name=CW5 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1600 1470 0 0 {name=l145 lab=yb}
+C {lab_pin.sym} 1600 1530 0 0 {name=l146 lab=gnd}
 T {wire load} 1640 1440 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1500 0 0 {name=CW3 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 2000 1470 0 0 {name=l149 lab=ready}
-C {lab_pin.sym} 2000 1530 0 0 {name=l150 lab=gnd}
-T {wire load} 2040 1440 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1500 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2400 1470 0 0 {name=l151 lab=y}
-C {lab_pin.sym} 2400 1530 0 0 {name=l152 lab=gnd}
-T {wire load} 2440 1440 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=CW5 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 0 1770 0 0 {name=l153 lab=yb}
-C {lab_pin.sym} 0 1830 0 0 {name=l154 lab=gnd}
-T {wire load} 40 1740 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=ib_ref}
