@@ -45,6 +45,10 @@ The quiescent bench prints the same iq as before (150.45 nA at tt, 133.0 nA at s
 - ref_startup at ff_hot moves from 2.051 us to 2.143 us. ready now comes before the large lift of vref that the receivers gave at the old ready (vref at 0.90 V), and the clamp's dip of vstore then falls at a different point of vref's recovery. A dummy PMOS gate of 0.42 um x 1 um on pg moved the old cell to 2.074 us, so a little of it is the gate of MYC.
 - qb at tt is 0.47 pC. Of the rest, about 0.22 pC flows during the kick (300 nA to 460 nA for 0.65 us at tt), mostly MKR into ib_ref, MK into na and MN2 through MC while MKS holds the resistor top at gnd, and about 0.14 pC after ready, most of it the standing draw of the cell and the core coming down from the kick.
 
+- With 30 samples at ss_cold the monitor bench now gives ua from 1.323 V to 1.502 V, with 6 values under 1.35 V (lowest at sample 22), against 1.385 V to 1.546 V before. The nominal run is unchanged at 1.443 V. The mismatch draws follow the order of the instances, so removing RY1, RY2 and CY gives every later device in the bench new draws. With those three left in the netlist unconnected, the run matched the old one sample for sample (1.385 V lowest). The two sets of 30 have means of 1.462 V and 1.424 V and sigmas of 37 mV and 47 mV. ua at ss_cold therefore has about two sigma of margin, and a set of 30 samples misses the row close to half the time.
+
+- In the stand-in with 30 mismatch samples, sample 14 does not reach 1.49 V by 7 us at tt or at ss_cold (ng = 0.67), and at tt the old cell fails on the same sample. At tt vstore stalls at 0.78 V while the bias draws 1.8 uA. kick is at 0.78 V, MKP holds pg at 0.035 V, and MI1 raises zb by only about 0.065 V/us. At ff_hot (ng = 1.1) all 30 samples finish, but the worst takes 1.74 pC and enables at 1.681 V. The kick needs a pull-up on zb that still works at 0.8 V, or a bound on how far MKP pulls pg.
+
 ## What was tried on the kick
 
 None of these was kept. Stand-in and ref_start runs, schematic, with the ready delay above.
