@@ -8,8 +8,7 @@ T {M1-M9 lvt W 1 L 3, one well each: nine equal drops put the tap at 2/9, tens o
 T {C1-C2 over C3-C9, 6x6 units (75 fF): same 2/9 ratio, so the tap follows fast edges. Smaller units let the pair's gate lift the tap, 7 % at ss_cold with 3x3} 0 200 0 0 0.2 0.2 {}
 T {M10 W 1, M11 W 0.5, L 1: half of ib into the tail mirror, for idle draw, small gates so ib settles in 0.5 us} 0 660 0 0 0.2 0.2 {}
 T {M12 lvt W 0.5 L 1: diode of the tail mirror, small gates so pbias follows a fast ramp} 380 660 0 0 0.2 0.2 {}
-T {M13 W 1 L 0.15: tail off until ready} 580 660 0 0 0.2 0.2 {}
-T {M14 lvt W 0.5 L 1: tail, half of ib, runs from 0.6 V} 780 660 0 0 0.2 0.2 {}
+T {M14 lvt W 0.5 L 1: tail, half of ib, runs from 0.6 V. On from wake-up, so the tail climbs with the tap and M16 does not pull vref up when ready rises} 780 660 0 0 0.2 0.2 {}
 T {M15, M16 lvt W 4 L 2: pair works from 1.0 V, area for offset} 980 660 0 0 0.2 0.2 {}
 T {M17, M18 W 2 L 2: mirror load} 1380 660 0 0 0.2 0.2 {}
 T {M19 W 60 L 0.15: 2.2 mA to 7.8 mA at 1.95 V, small gate swing in an overload} -60 960 0 0 0.2 0.2 {}
@@ -109,13 +108,8 @@ C {lab_pin.sym} 420 570 0 0 {name=l63 lab=vstore}
 C {lab_pin.sym} 380 600 0 0 {name=l64 lab=pbias}
 C {lab_pin.sym} 420 630 0 0 {name=l65 lab=pbias}
 C {lab_pin.sym} 420 600 0 0 {name=l66 lab=vstore}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l67 lab=vstore}
-C {lab_pin.sym} 580 600 0 0 {name=l68 lab=readyb}
-C {lab_pin.sym} 620 630 0 0 {name=l69 lab=vsw}
-C {lab_pin.sym} 620 600 0 0 {name=l70 lab=vstore}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M14 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l71 lab=vsw}
+C {lab_pin.sym} 820 570 0 0 {name=l71 lab=vstore}
 C {lab_pin.sym} 780 600 0 0 {name=l72 lab=pbias}
 C {lab_pin.sym} 820 630 0 0 {name=l73 lab=tail}
 C {lab_pin.sym} 820 600 0 0 {name=l74 lab=vstore}
