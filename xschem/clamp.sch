@@ -12,7 +12,7 @@ T {M14 lvt W 0.5 L 1: tail, half of ib, runs from 0.6 V. On from wake-up, so the
 T {M15, M16 lvt W 4 L 2: pair works from 1.0 V, area for offset} 980 660 0 0 0.2 0.2 {}
 T {M17, M18 W 2 L 2: mirror load} 1380 660 0 0 0.2 0.2 {}
 T {M19 W 60 L 0.15: 2.2 mA to 7.8 mA at 1.95 V, small gate swing in an overload} -60 960 0 0 0.2 0.2 {}
-T {C10 5x5 (53 fF): Miller, 96 deg at ss_cold -10 dBm, the least shunt current} 180 960 0 0 0.2 0.2 {}
+T {C10 6x6 (75 fF): Miller. Its current lifts the shunt gate against the tail ahead of the crossing, which holds the first approach at -10 dBm below 1.9 V} 180 960 0 0 0.2 0.2 {}
 T {M20 W 0.42 L 1: tail boost once the shunt gate rises} 360 1000 0 0 0.2 0.2 {}
 T {M22 lvt, M23, W 0.42 L 0.5: ready inverter, drives readyb from 0.4 V} 760 1000 0 0 0.2 0.2 {}
 T {M24 W 1 L 0.15: shunt gate low until ready} 1160 960 0 0 0.2 0.2 {}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 20 870 0 0 {name=l91 lab=vstore}
 C {lab_pin.sym} -20 900 0 0 {name=l92 lab=shunt_gate}
 C {lab_pin.sym} 20 930 0 0 {name=l93 lab=gnd}
 C {lab_pin.sym} 20 900 0 0 {name=l94 lab=gnd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C10 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l95 lab=shunt_gate}
 C {lab_pin.sym} 200 930 0 0 {name=l96 lab=vstore}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M20 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
