@@ -31,7 +31,7 @@ A longer tail device (M14 L 1.5 um) also held the first approach, but then the -
 | Stand-in at tt, clamp charge to 1.49 V, first rise of en | 0.686 pC, 4.329 us | 0.735 pC, 4.334 us |
 | Stand-in at tt, vref at vstore 1.45 V | 0.4073 V | 0.4063 V |
 | overload_start, tt | 2.38 V | 2.089 V |
-| overload_step, tt, ff_hot | 2.36 V, 1.929 V | STEP_TT, 2.008 V |
+| overload_step, tt, ff_hot | 2.36 V, 1.929 V | 1.836 V, 2.008 V |
 | top_hold at tt, highest and lowest level, t_enable_us | not rerun | 1.870 V, 1.750 V, 4.294 us |
 | clamp_sink, tt, ss_cold, ff_hot | 349, 0.0046, 124 | 365, 584, 119 |
 | clamp_draw, 30 samples, worst at tt, ss_cold, ff_hot | 25.7 nA, 19.7 nA, 70.6 nA | 20.6 nA, 16.7 nA, 59.9 nA |
