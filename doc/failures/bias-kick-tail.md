@@ -64,6 +64,7 @@ Stand-in at tt unless noted, schematic, no samples, with CKR in place of the dir
 
 - vref at 1.45 V at tt is 0.4040 V, 5 mV above the 0.399 V of the ideal pulse. The rest of the error comes from the vref chain itself, which overshoots after the pull on pf, and from MKP, which still leaves pg about 0.05 V below its final level at the end of the kick on the slow ramp.
 - A core that lands at its final current on both ramps needs a kick that ends on the PMOS side running, not on na, which MK itself raises.
+- MKP still sets how close the kick comes to a lock. With MKP at L = 8 um the stand-in stalls at tt for about 0.7 us and the bias takes 1.65 pC, and at L = 4 um it never reaches 1.49 V at tt or ss_cold. At L = 16 um all 90 samples above finish, so the margin is about a factor of two in MKP current.
 - ready still does not look at vref. At ss_cold the nominal stand-in raises ready at 4.40 us with vref at 0.17 V, and one sample of 30 enables at 1.253 V.
 
 Every figure in this note is from the schematic, in runs of `signoff sim` on the project's benches or on scratch decks made while the cell stood as described, not from the sign-off run.
