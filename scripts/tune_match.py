@@ -363,7 +363,7 @@ def describe(design):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--prf-dbm", type=float, default=-15.0)
-    parser.add_argument("--vhold", type=float, default=1.65)
+    parser.add_argument("--vhold", type=float, default=1.1)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", type=float, default=60e-9, help="transient length in s")
     parser.add_argument("--periods", type=int, default=40, help="averaging window in RF periods")
