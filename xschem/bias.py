@@ -26,12 +26,8 @@ d.append(mos('pfet',P,'MI3',0.42,0.5,'kick','zb','vstore','vstore','kick buffer'
 d.append(mos('nfet',N,'MI4',0.42,0.5,'kick','zb','gnd','gnd','kick buffer'))
 d.append(mos('pfet',PL,'MK',0.42,8,'na','zb','vstore','vstore','injects into na, long L limits overshoot'))
 d.append(mos('nfet',N,'MKP',0.42,16,'pg','kick','gnd','gnd','pulls the mirror gates down while kick is high, long L bounds it'))
-# MKR charges ib_ref through CKR, so the charge into the vref input is
-# bounded by CKR times the swing of kr and ends early in the kick. The
-# resistor is left unshorted during the kick, so the core comes out of it
-# near its final current and MO1 adds only a short tail into ib_ref
-d.append(mos('pfet',PL,'MKR',0.42,8,'kr','zb','vstore','vstore','about 140 nA while zb is low'))
-d.append(mim('CKR',9,9,'ib_ref','kr','about 0.17 pF, 9 um for a start at ss_cold, ib_ref on the top plate'))
+d.append(mos('nfet',N,'MKS',0.42,0.5,'sr','kick','gnd','gnd','holds the resistor top at gnd during the kick, so its capacitance is not charged'))
+d.append(mos('pfet',PL,'MKR',0.42,8,'ib_ref','zb','vstore','vstore','precharges the vref input diode'))
 
 # CORE RUNNING
 # stb falls once the core conducts, kicked or not, so that a slow supply

@@ -111,123 +111,125 @@ C {lab_pin.sym} 1220 600 0 0 {name=l68 lab=gnd}
 C {lab_pin.sym} 1220 570 0 0 {name=l69 lab=pg}
 C {lab_pin.sym} 1220 630 0 0 {name=l70 lab=gnd}
 T {pulls the mirror gates down while kick is high, long L bounds it} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=MKR L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 600 0 0 {name=l71 lab=zb}
-C {lab_pin.sym} 1620 600 0 0 {name=l72 lab=vstore}
-C {lab_pin.sym} 1620 570 0 0 {name=l73 lab=vstore}
-C {lab_pin.sym} 1620 630 0 0 {name=l74 lab=kr}
-T {about 140 nA while zb is low} 1640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=CKR model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 0 {name=l75 lab=ib_ref}
-C {lab_pin.sym} 2000 630 0 0 {name=l76 lab=kr}
-T {about 0.17 pF, 9 um for a start at ss_cold, ib_ref on the top plate} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MKS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 600 0 0 {name=l71 lab=kick}
+C {lab_pin.sym} 1620 600 0 0 {name=l72 lab=gnd}
+C {lab_pin.sym} 1620 570 0 0 {name=l73 lab=sr}
+C {lab_pin.sym} 1620 630 0 0 {name=l74 lab=gnd}
+T {holds the resistor top at gnd during the kick, so its capacitance is not charged} 1640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MKR L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 600 0 0 {name=l75 lab=zb}
+C {lab_pin.sym} 2020 600 0 0 {name=l76 lab=vstore}
+C {lab_pin.sym} 2020 570 0 0 {name=l77 lab=vstore}
+C {lab_pin.sym} 2020 630 0 0 {name=l78 lab=ib_ref}
+T {precharges the vref input diode} 2040 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 600 0 0 {name=MUP L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 600 0 0 {name=l77 lab=pg}
-C {lab_pin.sym} 2420 600 0 0 {name=l78 lab=vstore}
-C {lab_pin.sym} 2420 570 0 0 {name=l79 lab=vstore}
-C {lab_pin.sym} 2420 630 0 0 {name=l80 lab=stb}
+C {lab_pin.sym} 2380 600 0 0 {name=l79 lab=pg}
+C {lab_pin.sym} 2420 600 0 0 {name=l80 lab=vstore}
+C {lab_pin.sym} 2420 570 0 0 {name=l81 lab=vstore}
+C {lab_pin.sym} 2420 630 0 0 {name=l82 lab=stb}
 T {weak copy, about 1/8} 2440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MUN L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 900 0 0 {name=l81 lab=na}
-C {lab_pin.sym} 20 900 0 0 {name=l82 lab=gnd}
-C {lab_pin.sym} 20 870 0 0 {name=l83 lab=stb}
-C {lab_pin.sym} 20 930 0 0 {name=l84 lab=un}
+C {lab_pin.sym} -20 900 0 0 {name=l83 lab=na}
+C {lab_pin.sym} 20 900 0 0 {name=l84 lab=gnd}
+C {lab_pin.sym} 20 870 0 0 {name=l85 lab=stb}
+C {lab_pin.sym} 20 930 0 0 {name=l86 lab=un}
 T {NMOS copy, about 2 units, wins once the core runs} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MUV L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 900 0 0 {name=l85 lab=lv}
-C {lab_pin.sym} 420 900 0 0 {name=l86 lab=gnd}
-C {lab_pin.sym} 420 870 0 0 {name=l87 lab=un}
-C {lab_pin.sym} 420 930 0 0 {name=l88 lab=gnd}
+C {lab_pin.sym} 380 900 0 0 {name=l87 lab=lv}
+C {lab_pin.sym} 420 900 0 0 {name=l88 lab=gnd}
+C {lab_pin.sym} 420 870 0 0 {name=l89 lab=un}
+C {lab_pin.sym} 420 930 0 0 {name=l90 lab=gnd}
 T {supply level gate} 440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=MLV1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 900 0 0 {name=l89 lab=lv}
-C {lab_pin.sym} 820 900 0 0 {name=l90 lab=vstore}
-C {lab_pin.sym} 820 870 0 0 {name=l91 lab=vstore}
-C {lab_pin.sym} 820 930 0 0 {name=l92 lab=lv}
+C {lab_pin.sym} 780 900 0 0 {name=l91 lab=lv}
+C {lab_pin.sym} 820 900 0 0 {name=l92 lab=vstore}
+C {lab_pin.sym} 820 870 0 0 {name=l93 lab=vstore}
+C {lab_pin.sym} 820 930 0 0 {name=l94 lab=lv}
 T {lv sits one lvt Vsg under vstore, wide for a small Vsg} 840 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MLV2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 900 0 0 {name=l93 lab=na}
-C {lab_pin.sym} 1220 900 0 0 {name=l94 lab=gnd}
-C {lab_pin.sym} 1220 870 0 0 {name=l95 lab=lv}
-C {lab_pin.sym} 1220 930 0 0 {name=l96 lab=gnd}
+C {lab_pin.sym} 1180 900 0 0 {name=l95 lab=na}
+C {lab_pin.sym} 1220 900 0 0 {name=l96 lab=gnd}
+C {lab_pin.sym} 1220 870 0 0 {name=l97 lab=lv}
+C {lab_pin.sym} 1220 930 0 0 {name=l98 lab=gnd}
 T {about 0.1 unit through MLV1} 1240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CSTB model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 870 0 0 {name=l97 lab=vstore}
-C {lab_pin.sym} 1600 930 0 0 {name=l98 lab=stb}
+C {lab_pin.sym} 1600 870 0 0 {name=l99 lab=vstore}
+C {lab_pin.sym} 1600 930 0 0 {name=l100 lab=stb}
 T {holds stb high on a fast power-up} 1640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MYC L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 900 0 0 {name=l99 lab=pg}
-C {lab_pin.sym} 2020 900 0 0 {name=l100 lab=vstore}
-C {lab_pin.sym} 2020 870 0 0 {name=l101 lab=vstore}
-C {lab_pin.sym} 2020 930 0 0 {name=l102 lab=yc}
+C {lab_pin.sym} 1980 900 0 0 {name=l101 lab=pg}
+C {lab_pin.sym} 2020 900 0 0 {name=l102 lab=vstore}
+C {lab_pin.sym} 2020 870 0 0 {name=l103 lab=vstore}
+C {lab_pin.sym} 2020 930 0 0 {name=l104 lab=yc}
 T {about two units, small gate on pg} 2040 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 900 0 0 {name=MYS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 900 0 0 {name=l103 lab=zb}
-C {lab_pin.sym} 2420 900 0 0 {name=l104 lab=gnd}
-C {lab_pin.sym} 2420 870 0 0 {name=l105 lab=y}
-C {lab_pin.sym} 2420 930 0 0 {name=l106 lab=yc}
+C {lab_pin.sym} 2380 900 0 0 {name=l105 lab=zb}
+C {lab_pin.sym} 2420 900 0 0 {name=l106 lab=gnd}
+C {lab_pin.sym} 2420 870 0 0 {name=l107 lab=y}
+C {lab_pin.sym} 2420 930 0 0 {name=l108 lab=yc}
 T {off while zb is low, so the delay starts at the end of the kick} 2440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MYR L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l107 lab=kick}
-C {lab_pin.sym} 20 1200 0 0 {name=l108 lab=gnd}
-C {lab_pin.sym} 20 1170 0 0 {name=l109 lab=y}
-C {lab_pin.sym} 20 1230 0 0 {name=l110 lab=gnd}
+C {lab_pin.sym} -20 1200 0 0 {name=l109 lab=kick}
+C {lab_pin.sym} 20 1200 0 0 {name=l110 lab=gnd}
+C {lab_pin.sym} 20 1170 0 0 {name=l111 lab=y}
+C {lab_pin.sym} 20 1230 0 0 {name=l112 lab=gnd}
 T {clears the delay while kick is high} 40 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MYL L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 1200 0 0 {name=l111 lab=stb}
-C {lab_pin.sym} 420 1200 0 0 {name=l112 lab=gnd}
-C {lab_pin.sym} 420 1170 0 0 {name=l113 lab=y}
-C {lab_pin.sym} 420 1230 0 0 {name=l114 lab=gnd}
+C {lab_pin.sym} 380 1200 0 0 {name=l113 lab=stb}
+C {lab_pin.sym} 420 1200 0 0 {name=l114 lab=gnd}
+C {lab_pin.sym} 420 1170 0 0 {name=l115 lab=y}
+C {lab_pin.sym} 420 1230 0 0 {name=l116 lab=gnd}
 T {holds y low until the core runs} 440 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=MR1 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1200 0 0 {name=l115 lab=y}
-C {lab_pin.sym} 820 1200 0 0 {name=l116 lab=vstore}
-C {lab_pin.sym} 820 1170 0 0 {name=l117 lab=vstore}
-C {lab_pin.sym} 820 1230 0 0 {name=l118 lab=yb}
+C {lab_pin.sym} 780 1200 0 0 {name=l117 lab=y}
+C {lab_pin.sym} 820 1200 0 0 {name=l118 lab=vstore}
+C {lab_pin.sym} 820 1170 0 0 {name=l119 lab=vstore}
+C {lab_pin.sym} 820 1230 0 0 {name=l120 lab=yb}
 T {ready inverter, weak pull-up for a trip point under vstore/2} 840 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MR2 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 1200 0 0 {name=l119 lab=y}
-C {lab_pin.sym} 1220 1200 0 0 {name=l120 lab=gnd}
-C {lab_pin.sym} 1220 1170 0 0 {name=l121 lab=yb}
-C {lab_pin.sym} 1220 1230 0 0 {name=l122 lab=gnd}
+C {lab_pin.sym} 1180 1200 0 0 {name=l121 lab=y}
+C {lab_pin.sym} 1220 1200 0 0 {name=l122 lab=gnd}
+C {lab_pin.sym} 1220 1170 0 0 {name=l123 lab=yb}
+C {lab_pin.sym} 1220 1230 0 0 {name=l124 lab=gnd}
 T {ready inverter} 1240 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MRL L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1200 0 0 {name=l123 lab=yb}
-C {lab_pin.sym} 1620 1200 0 0 {name=l124 lab=vstore}
-C {lab_pin.sym} 1620 1170 0 0 {name=l125 lab=vstore}
-C {lab_pin.sym} 1620 1230 0 0 {name=l126 lab=y}
+C {lab_pin.sym} 1580 1200 0 0 {name=l125 lab=yb}
+C {lab_pin.sym} 1620 1200 0 0 {name=l126 lab=vstore}
+C {lab_pin.sym} 1620 1170 0 0 {name=l127 lab=vstore}
+C {lab_pin.sym} 1620 1230 0 0 {name=l128 lab=y}
 T {latches y high once ready, weaker than MYR and MYL} 1640 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MR3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 1200 0 0 {name=l127 lab=yb}
-C {lab_pin.sym} 2020 1200 0 0 {name=l128 lab=vstore}
-C {lab_pin.sym} 2020 1170 0 0 {name=l129 lab=vstore}
-C {lab_pin.sym} 2020 1230 0 0 {name=l130 lab=ready}
+C {lab_pin.sym} 1980 1200 0 0 {name=l129 lab=yb}
+C {lab_pin.sym} 2020 1200 0 0 {name=l130 lab=vstore}
+C {lab_pin.sym} 2020 1170 0 0 {name=l131 lab=vstore}
+C {lab_pin.sym} 2020 1230 0 0 {name=l132 lab=ready}
 T {ready driver} 2040 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MR4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 1200 0 0 {name=l131 lab=yb}
-C {lab_pin.sym} 2420 1200 0 0 {name=l132 lab=gnd}
-C {lab_pin.sym} 2420 1170 0 0 {name=l133 lab=ready}
-C {lab_pin.sym} 2420 1230 0 0 {name=l134 lab=gnd}
+C {lab_pin.sym} 2380 1200 0 0 {name=l133 lab=yb}
+C {lab_pin.sym} 2420 1200 0 0 {name=l134 lab=gnd}
+C {lab_pin.sym} 2420 1170 0 0 {name=l135 lab=ready}
+C {lab_pin.sym} 2420 1230 0 0 {name=l136 lab=gnd}
 T {ready driver, lvt so ready is held low at low vstore} 2440 1140 0 0 0.2 0.2 {}
 C {capa.sym} 0 1500 0 0 {name=CW1 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 0 1470 0 0 {name=l135 lab=pg}
-C {lab_pin.sym} 0 1530 0 0 {name=l136 lab=vstore}
+C {lab_pin.sym} 0 1470 0 0 {name=l137 lab=pg}
+C {lab_pin.sym} 0 1530 0 0 {name=l138 lab=vstore}
 T {wire load, PMOS line referenced to vstore} 40 1440 0 0 0.2 0.2 {}
 C {capa.sym} 400 1500 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 400 1470 0 0 {name=l137 lab=na}
-C {lab_pin.sym} 400 1530 0 0 {name=l138 lab=gnd}
+C {lab_pin.sym} 400 1470 0 0 {name=l139 lab=na}
+C {lab_pin.sym} 400 1530 0 0 {name=l140 lab=gnd}
 T {wire load} 440 1440 0 0 0.2 0.2 {}
 C {capa.sym} 800 1500 0 0 {name=CW3 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 800 1470 0 0 {name=l139 lab=ready}
-C {lab_pin.sym} 800 1530 0 0 {name=l140 lab=gnd}
+C {lab_pin.sym} 800 1470 0 0 {name=l141 lab=ready}
+C {lab_pin.sym} 800 1530 0 0 {name=l142 lab=gnd}
 T {wire load} 840 1440 0 0 0.2 0.2 {}
 C {capa.sym} 1200 1500 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1200 1470 0 0 {name=l141 lab=y}
-C {lab_pin.sym} 1200 1530 0 0 {name=l142 lab=gnd}
+C {lab_pin.sym} 1200 1470 0 0 {name=l143 lab=y}
+C {lab_pin.sym} 1200 1530 0 0 {name=l144 lab=gnd}
 T {wire load} 1240 1440 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1500 0 0 {name=CW5 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1600 1470 0 0 {name=l143 lab=yb}
-C {lab_pin.sym} 1600 1530 0 0 {name=l144 lab=gnd}
+C {lab_pin.sym} 1600 1470 0 0 {name=l145 lab=yb}
+C {lab_pin.sym} 1600 1530 0 0 {name=l146 lab=gnd}
 T {wire load} 1640 1440 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}

@@ -10,11 +10,13 @@ for i in range(28):
     low,high=nodes[i],nodes[i+1]
     if i<7:
         d.append(mos('pfet',PL,f'MD{i+1}',8,2,low,low,high,high,'divider diode, own n-well, 16 um2 for matching' if i==0 else 'as MD1'))
+    elif i<25:
+        d.append(mos('pfet',PL,f'MD{i+1}',8.94,2,low,low,high,high,'12 % wider above the tap, sets Umin at ff_hot where the stack leads' if i==7 else 'as MD8'))
     else:
-        d.append(mos('pfet',PL,f'MD{i+1}',8.85,2,low,low,high,high,'11 % wider above the tap, sets Ua at ff_hot where the stack leads' if i==7 else 'as MD8'))
-d.append(mim('C1',8.98,8.98,'inp','gnd','161 fF, swamps the 3 fF wire and the MI2 gate on the tap'))
-d.append(mim('C2',5.25,5.25,'vstore','inp','55 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp'))
-d.append(mim('C3',1.7,1.7,'inp','en','6 fF driven by en, moves the capacitive ratio with MH'))
+        d.append(mos('pfet',PL,f'MD{i+1}',7.9,2,low,low,high,high,'narrower, so the three diodes that MH shorts set Ua at ff_hot' if i==25 else 'as MD26'))
+d.append(mim('C1',7.0,7.0,'inp','gnd','98 fF, swamps the 3 fF wire and the MI2 gate on the tap'))
+d.append(mim('C2',4.17,4.17,'vstore','inp','35 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp'))
+d.append(mim('C3',1.4,1.4,'inp','en','4 fF driven by en, moves the capacitive ratio with MH'))
 d.append(mos('pfet',P,'MH',0.42,0.15,'top','enb','vstore','vstore','shorts 3 top diodes while en is high, tap 7/25'))
 
 # BIAS
@@ -25,8 +27,8 @@ d.append(mos('pfet',PL,'MB3',0.84,1,'pbias','pbias','vstore','vstore','PMOS bias
 # FIRST STAGE
 for i in range(2):
     d.append(mos('pfet',PL,f'MT{i+1}',0.42,1,'tail','pbias','vstore','vstore','standing tail, 2 units, about 10 nA' if i==0 else 'as MT1'))
-d.append(mos('pfet',PL,'MI1',2,4,'mirror','vref','tail','tail','input pair, lvt for 1.1 V at ss_cold, 8 um2 keeps the kick on vref small'))
-d.append(mos('pfet',PL,'MI2',2,4,'out1','inp','tail','tail','input pair, out1 high reads as below Ua'))
+d.append(mos('pfet',PL,'MI1',1.41,2.83,'mirror','vref','tail','tail','input pair, lvt for 1.1 V at ss_cold, 4 um2 trades the Ua spread against the charge its gate pushes into vref on a ramp'))
+d.append(mos('pfet',PL,'MI2',1.41,2.83,'out1','inp','tail','tail','input pair, out1 high reads as below Ua'))
 d.append(mos('nfet',N,'ML1',1,4,'mirror','mirror','gnd','gnd','mirror load, 4 um2 for matching'))
 d.append(mos('nfet',N,'ML2',1,4,'out1','mirror','gnd','gnd','mirror load'))
 d.append(mos('nfet',N,'MCL',0.42,1,'out1','out1','gnd','gnd','holds out1 near 0.45 V, just above the MC1 threshold, so the rising decision swings little'))
@@ -43,8 +45,8 @@ d.append(mos('pfet',P,'MQ',0.42,0.15,'out1','ready','tail','vstore','holds out1 
 d.append(mos('pfet',PL,'MSD',0.42,1,'rise','rise','vstore','vstore','rise sensor diode, unit of the copies'))
 d.append(mim('CS',2.5,2.5,'rise','gnd','12.5 fF, about 7 nA at 0.5 V/us'))
 d.append(mos('pfet',P,'MSW',0.84,0.15,'rs','readyb','vstore','vstore','no boost before ready'))
-for i in range(10):
-    d.append(mos('pfet',PL,f'MST{i+1}',0.42,1,'tail','rise','rs','vstore','10 copies, about 60 nA of tail at 0.36 V/us' if i==0 else 'as MST1'))
+for i in range(8):
+    d.append(mos('pfet',PL,f'MST{i+1}',0.42,1,'tail','rise','rs','vstore','8 copies, about 50 nA of tail at 0.36 V/us, the fewest that keep the cold-start enable at tt' if i==0 else 'as MST1'))
 for i in range(14):
     d.append(mos('pfet',PL,f'MSC{i+1}',0.42,1,'out2','rise','rs2','vstore','14 copies on out2, the second stage sets most of the rising delay' if i==0 else 'as MSC1'))
 
@@ -54,9 +56,16 @@ for i in range(14):
 # gnd while vstore rises. Whatever level MFB leaves on fall after a rise is
 # dead time on the next fall, so MFB is wide and lvt, and MF is two units of
 # MB1 to conduct from about 30 mV above gnd.
-d.append(mim('CF',4.4,4.4,'vstore','fall','39 fF, 19 nA at 0.5 V/us'))
+# The boost only serves the release, so while en is low MFP parks fall on
+# vstore and MFE opens the path of MFB. CF then takes no charge on the cold
+# start, and pays CF*vstore once when en rises. MFE sits above MFB, because
+# a switch under it leaves their middle node floating high while en is low,
+# and its fall at en rise kicked fall below gnd and fired the boost.
+d.append(mim('CF',5.4,5.4,'vstore','fall','58 fF, 29 nA at 0.5 V/us, sized on the release at tt now that the pair no longer kicks vref'))
 d.append(mos('nfet',N,'MF',0.84,1,'pfall','ib','fall','gnd','fall sensor, gate on the ib line, 2 units of MB1 so it conducts before fall reaches gnd'))
-d.append(mos('nfet',NL,'MFB',2,0.5,'fall','fall','gnd','gnd','holds fall near gnd while vstore rises, lvt and wide so it sits low'))
+d.append(mos('nfet',N,'MFE',0.42,4,'fall','en','fe','gnd','MFB path only while en is high, weak so fall comes down over tens of ns at en rise'))
+d.append(mos('nfet',NL,'MFB',2,0.5,'fe','fe','gnd','gnd','holds fall near gnd while vstore rises, lvt and wide so it sits low'))
+d.append(mos('pfet',P,'MFP',0.42,0.15,'fall','en','vstore','vstore','fall on vstore while en is low'))
 d.append(mos('pfet',PL,'MFD',0.42,1,'pfall','pfall','vstore','vstore','fall sensor diode, unit of the copies'))
 for i in range(14):
     d.append(mos('pfet',PL,f'MFT{i+1}',0.42,1,'tail','pfall','vstore','vstore','14 copies, about 270 nA of tail at 0.5 V/us' if i==0 else 'as MFT1'))

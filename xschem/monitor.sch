@@ -47,144 +47,144 @@ C {lab_pin.sym} 2420 0 0 0 {name=l26 lab=inp}
 C {lab_pin.sym} 2420 -30 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 2420 30 0 0 {name=l28 lab=d6}
 T {as MD1} 2440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MD8 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MD8 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 0 0 0 {name=l29 lab=inp}
 C {lab_pin.sym} 2820 0 0 0 {name=l30 lab=d8}
 C {lab_pin.sym} 2820 -30 0 0 {name=l31 lab=d8}
 C {lab_pin.sym} 2820 30 0 0 {name=l32 lab=inp}
-T {11 % wider above the tap, sets Ua at ff_hot where the stack leads} 2840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=MD9 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {12 % wider above the tap, sets Umin at ff_hot where the stack leads} 2840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=MD9 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 0 0 0 {name=l33 lab=d8}
 C {lab_pin.sym} 3220 0 0 0 {name=l34 lab=d9}
 C {lab_pin.sym} 3220 -30 0 0 {name=l35 lab=d9}
 C {lab_pin.sym} 3220 30 0 0 {name=l36 lab=d8}
 T {as MD8} 3240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=MD10 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=MD10 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 0 0 0 {name=l37 lab=d9}
 C {lab_pin.sym} 3620 0 0 0 {name=l38 lab=d10}
 C {lab_pin.sym} 3620 -30 0 0 {name=l39 lab=d10}
 C {lab_pin.sym} 3620 30 0 0 {name=l40 lab=d9}
 T {as MD8} 3640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MD11 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MD11 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l41 lab=d10}
 C {lab_pin.sym} 20 300 0 0 {name=l42 lab=d11}
 C {lab_pin.sym} 20 270 0 0 {name=l43 lab=d11}
 C {lab_pin.sym} 20 330 0 0 {name=l44 lab=d10}
 T {as MD8} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MD12 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MD12 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l45 lab=d11}
 C {lab_pin.sym} 420 300 0 0 {name=l46 lab=d12}
 C {lab_pin.sym} 420 270 0 0 {name=l47 lab=d12}
 C {lab_pin.sym} 420 330 0 0 {name=l48 lab=d11}
 T {as MD8} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MD13 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MD13 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l49 lab=d12}
 C {lab_pin.sym} 820 300 0 0 {name=l50 lab=d13}
 C {lab_pin.sym} 820 270 0 0 {name=l51 lab=d13}
 C {lab_pin.sym} 820 330 0 0 {name=l52 lab=d12}
 T {as MD8} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MD14 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MD14 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l53 lab=d13}
 C {lab_pin.sym} 1220 300 0 0 {name=l54 lab=d14}
 C {lab_pin.sym} 1220 270 0 0 {name=l55 lab=d14}
 C {lab_pin.sym} 1220 330 0 0 {name=l56 lab=d13}
 T {as MD8} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 300 0 0 {name=MD15 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 300 0 0 {name=MD15 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l57 lab=d14}
 C {lab_pin.sym} 1620 300 0 0 {name=l58 lab=d15}
 C {lab_pin.sym} 1620 270 0 0 {name=l59 lab=d15}
 C {lab_pin.sym} 1620 330 0 0 {name=l60 lab=d14}
 T {as MD8} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MD16 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MD16 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 300 0 0 {name=l61 lab=d15}
 C {lab_pin.sym} 2020 300 0 0 {name=l62 lab=d16}
 C {lab_pin.sym} 2020 270 0 0 {name=l63 lab=d16}
 C {lab_pin.sym} 2020 330 0 0 {name=l64 lab=d15}
 T {as MD8} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MD17 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=MD17 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 300 0 0 {name=l65 lab=d16}
 C {lab_pin.sym} 2420 300 0 0 {name=l66 lab=d17}
 C {lab_pin.sym} 2420 270 0 0 {name=l67 lab=d17}
 C {lab_pin.sym} 2420 330 0 0 {name=l68 lab=d16}
 T {as MD8} 2440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 300 0 0 {name=MD18 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 300 0 0 {name=MD18 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 300 0 0 {name=l69 lab=d17}
 C {lab_pin.sym} 2820 300 0 0 {name=l70 lab=d18}
 C {lab_pin.sym} 2820 270 0 0 {name=l71 lab=d18}
 C {lab_pin.sym} 2820 330 0 0 {name=l72 lab=d17}
 T {as MD8} 2840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 300 0 0 {name=MD19 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 300 0 0 {name=MD19 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 300 0 0 {name=l73 lab=d18}
 C {lab_pin.sym} 3220 300 0 0 {name=l74 lab=d19}
 C {lab_pin.sym} 3220 270 0 0 {name=l75 lab=d19}
 C {lab_pin.sym} 3220 330 0 0 {name=l76 lab=d18}
 T {as MD8} 3240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 300 0 0 {name=MD20 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 300 0 0 {name=MD20 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 300 0 0 {name=l77 lab=d19}
 C {lab_pin.sym} 3620 300 0 0 {name=l78 lab=d20}
 C {lab_pin.sym} 3620 270 0 0 {name=l79 lab=d20}
 C {lab_pin.sym} 3620 330 0 0 {name=l80 lab=d19}
 T {as MD8} 3640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MD21 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MD21 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l81 lab=d20}
 C {lab_pin.sym} 20 600 0 0 {name=l82 lab=d21}
 C {lab_pin.sym} 20 570 0 0 {name=l83 lab=d21}
 C {lab_pin.sym} 20 630 0 0 {name=l84 lab=d20}
 T {as MD8} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MD22 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MD22 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l85 lab=d21}
 C {lab_pin.sym} 420 600 0 0 {name=l86 lab=d22}
 C {lab_pin.sym} 420 570 0 0 {name=l87 lab=d22}
 C {lab_pin.sym} 420 630 0 0 {name=l88 lab=d21}
 T {as MD8} 440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MD23 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MD23 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l89 lab=d22}
 C {lab_pin.sym} 820 600 0 0 {name=l90 lab=d23}
 C {lab_pin.sym} 820 570 0 0 {name=l91 lab=d23}
 C {lab_pin.sym} 820 630 0 0 {name=l92 lab=d22}
 T {as MD8} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MD24 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MD24 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 600 0 0 {name=l93 lab=d23}
 C {lab_pin.sym} 1220 600 0 0 {name=l94 lab=d24}
 C {lab_pin.sym} 1220 570 0 0 {name=l95 lab=d24}
 C {lab_pin.sym} 1220 630 0 0 {name=l96 lab=d23}
 T {as MD8} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=MD25 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=MD25 L=2 W=8.94 nf=1 mult=1 ad=2.5926 as=2.5926 pd=18.46 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 600 0 0 {name=l97 lab=d24}
 C {lab_pin.sym} 1620 600 0 0 {name=l98 lab=top}
 C {lab_pin.sym} 1620 570 0 0 {name=l99 lab=top}
 C {lab_pin.sym} 1620 630 0 0 {name=l100 lab=d24}
 T {as MD8} 1640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MD26 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MD26 L=2 W=7.9 nf=1 mult=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 600 0 0 {name=l101 lab=top}
 C {lab_pin.sym} 2020 600 0 0 {name=l102 lab=d26}
 C {lab_pin.sym} 2020 570 0 0 {name=l103 lab=d26}
 C {lab_pin.sym} 2020 630 0 0 {name=l104 lab=top}
-T {as MD8} 2040 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 600 0 0 {name=MD27 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {narrower, so the three diodes that MH shorts set Ua at ff_hot} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 600 0 0 {name=MD27 L=2 W=7.9 nf=1 mult=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 600 0 0 {name=l105 lab=d26}
 C {lab_pin.sym} 2420 600 0 0 {name=l106 lab=d27}
 C {lab_pin.sym} 2420 570 0 0 {name=l107 lab=d27}
 C {lab_pin.sym} 2420 630 0 0 {name=l108 lab=d26}
-T {as MD8} 2440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 600 0 0 {name=MD28 L=2 W=8.85 nf=1 mult=1 ad=2.5665 as=2.5665 pd=18.28 ps=18.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {as MD26} 2440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 600 0 0 {name=MD28 L=2 W=7.9 nf=1 mult=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 600 0 0 {name=l109 lab=d27}
 C {lab_pin.sym} 2820 600 0 0 {name=l110 lab=vstore}
 C {lab_pin.sym} 2820 570 0 0 {name=l111 lab=vstore}
 C {lab_pin.sym} 2820 630 0 0 {name=l112 lab=d27}
-T {as MD8} 2840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=C1 model=cap_mim_m3_1 W=8.98 L=8.98 MF=1 spiceprefix=X}
+T {as MD26} 2840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 570 0 0 {name=l113 lab=inp}
 C {lab_pin.sym} 3200 630 0 0 {name=l114 lab=gnd}
-T {161 fF, swamps the 3 fF wire and the MI2 gate on the tap} 3240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 600 0 0 {name=C2 model=cap_mim_m3_1 W=5.25 L=5.25 MF=1 spiceprefix=X}
+T {98 fF, swamps the 3 fF wire and the MI2 gate on the tap} 3240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 600 0 0 {name=C2 model=cap_mim_m3_1 W=4.17 L=4.17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 570 0 0 {name=l115 lab=vstore}
 C {lab_pin.sym} 3600 630 0 0 {name=l116 lab=inp}
-T {55 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp} 3640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C3 model=cap_mim_m3_1 W=1.7 L=1.7 MF=1 spiceprefix=X}
+T {35 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp} 3640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C3 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l117 lab=inp}
 C {lab_pin.sym} 0 930 0 0 {name=l118 lab=en}
-T {6 fF driven by en, moves the capacitive ratio with MH} 40 840 0 0 0.2 0.2 {}
+T {4 fF driven by en, moves the capacitive ratio with MH} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MH L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 900 0 0 {name=l119 lab=enb}
 C {lab_pin.sym} 420 900 0 0 {name=l120 lab=vstore}
@@ -221,13 +221,13 @@ C {lab_pin.sym} 2420 900 0 0 {name=l140 lab=vstore}
 C {lab_pin.sym} 2420 870 0 0 {name=l141 lab=vstore}
 C {lab_pin.sym} 2420 930 0 0 {name=l142 lab=tail}
 T {as MT1} 2440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 900 0 0 {name=MI1 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 900 0 0 {name=MI1 L=2.83 W=1.41 nf=1 mult=1 ad=0.4089 as=0.4089 pd=3.4 ps=3.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 900 0 0 {name=l143 lab=vref}
 C {lab_pin.sym} 2820 900 0 0 {name=l144 lab=tail}
 C {lab_pin.sym} 2820 870 0 0 {name=l145 lab=tail}
 C {lab_pin.sym} 2820 930 0 0 {name=l146 lab=mirror}
-T {input pair, lvt for 1.1 V at ss_cold, 8 um2 keeps the kick on vref small} 2840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 900 0 0 {name=MI2 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, lvt for 1.1 V at ss_cold, 4 um2 trades the Ua spread against the charge its gate pushes into vref on a ramp} 2840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 900 0 0 {name=MI2 L=2.83 W=1.41 nf=1 mult=1 ad=0.4089 as=0.4089 pd=3.4 ps=3.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 900 0 0 {name=l147 lab=inp}
 C {lab_pin.sym} 3220 900 0 0 {name=l148 lab=tail}
 C {lab_pin.sym} 3220 870 0 0 {name=l149 lab=tail}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l177 lab=rise}
 C {lab_pin.sym} 2420 1200 0 0 {name=l178 lab=vstore}
 C {lab_pin.sym} 2420 1170 0 0 {name=l179 lab=rs}
 C {lab_pin.sym} 2420 1230 0 0 {name=l180 lab=tail}
-T {10 copies, about 60 nA of tail at 0.36 V/us} 2440 1140 0 0 0.2 0.2 {}
+T {8 copies, about 50 nA of tail at 0.36 V/us, the fewest that keep the cold-start enable at tt} 2440 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1200 0 0 {name=MST2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 1200 0 0 {name=l181 lab=rise}
 C {lab_pin.sym} 2820 1200 0 0 {name=l182 lab=vstore}
@@ -321,118 +321,118 @@ C {lab_pin.sym} 1220 1500 0 0 {name=l206 lab=vstore}
 C {lab_pin.sym} 1220 1470 0 0 {name=l207 lab=rs}
 C {lab_pin.sym} 1220 1530 0 0 {name=l208 lab=tail}
 T {as MST1} 1240 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MST9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MSC1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1500 0 0 {name=l209 lab=rise}
 C {lab_pin.sym} 1620 1500 0 0 {name=l210 lab=vstore}
-C {lab_pin.sym} 1620 1470 0 0 {name=l211 lab=rs}
-C {lab_pin.sym} 1620 1530 0 0 {name=l212 lab=tail}
-T {as MST1} 1640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=MST10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 0 {name=l211 lab=rs2}
+C {lab_pin.sym} 1620 1530 0 0 {name=l212 lab=out2}
+T {14 copies on out2, the second stage sets most of the rising delay} 1640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=MSC2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1500 0 0 {name=l213 lab=rise}
 C {lab_pin.sym} 2020 1500 0 0 {name=l214 lab=vstore}
-C {lab_pin.sym} 2020 1470 0 0 {name=l215 lab=rs}
-C {lab_pin.sym} 2020 1530 0 0 {name=l216 lab=tail}
-T {as MST1} 2040 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MSC1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 0 {name=l215 lab=rs2}
+C {lab_pin.sym} 2020 1530 0 0 {name=l216 lab=out2}
+T {as MSC1} 2040 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MSC3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 1500 0 0 {name=l217 lab=rise}
 C {lab_pin.sym} 2420 1500 0 0 {name=l218 lab=vstore}
 C {lab_pin.sym} 2420 1470 0 0 {name=l219 lab=rs2}
 C {lab_pin.sym} 2420 1530 0 0 {name=l220 lab=out2}
-T {14 copies on out2, the second stage sets most of the rising delay} 2440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MSC2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {as MSC1} 2440 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MSC4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 1500 0 0 {name=l221 lab=rise}
 C {lab_pin.sym} 2820 1500 0 0 {name=l222 lab=vstore}
 C {lab_pin.sym} 2820 1470 0 0 {name=l223 lab=rs2}
 C {lab_pin.sym} 2820 1530 0 0 {name=l224 lab=out2}
 T {as MSC1} 2840 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1500 0 0 {name=MSC3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1500 0 0 {name=MSC5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 1500 0 0 {name=l225 lab=rise}
 C {lab_pin.sym} 3220 1500 0 0 {name=l226 lab=vstore}
 C {lab_pin.sym} 3220 1470 0 0 {name=l227 lab=rs2}
 C {lab_pin.sym} 3220 1530 0 0 {name=l228 lab=out2}
 T {as MSC1} 3240 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1500 0 0 {name=MSC4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1500 0 0 {name=MSC6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 1500 0 0 {name=l229 lab=rise}
 C {lab_pin.sym} 3620 1500 0 0 {name=l230 lab=vstore}
 C {lab_pin.sym} 3620 1470 0 0 {name=l231 lab=rs2}
 C {lab_pin.sym} 3620 1530 0 0 {name=l232 lab=out2}
 T {as MSC1} 3640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MSC5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MSC7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 {name=l233 lab=rise}
 C {lab_pin.sym} 20 1800 0 0 {name=l234 lab=vstore}
 C {lab_pin.sym} 20 1770 0 0 {name=l235 lab=rs2}
 C {lab_pin.sym} 20 1830 0 0 {name=l236 lab=out2}
 T {as MSC1} 40 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MSC6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MSC8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1800 0 0 {name=l237 lab=rise}
 C {lab_pin.sym} 420 1800 0 0 {name=l238 lab=vstore}
 C {lab_pin.sym} 420 1770 0 0 {name=l239 lab=rs2}
 C {lab_pin.sym} 420 1830 0 0 {name=l240 lab=out2}
 T {as MSC1} 440 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MSC7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MSC9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1800 0 0 {name=l241 lab=rise}
 C {lab_pin.sym} 820 1800 0 0 {name=l242 lab=vstore}
 C {lab_pin.sym} 820 1770 0 0 {name=l243 lab=rs2}
 C {lab_pin.sym} 820 1830 0 0 {name=l244 lab=out2}
 T {as MSC1} 840 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MSC8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MSC10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1800 0 0 {name=l245 lab=rise}
 C {lab_pin.sym} 1220 1800 0 0 {name=l246 lab=vstore}
 C {lab_pin.sym} 1220 1770 0 0 {name=l247 lab=rs2}
 C {lab_pin.sym} 1220 1830 0 0 {name=l248 lab=out2}
 T {as MSC1} 1240 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=MSC9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=MSC11 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1800 0 0 {name=l249 lab=rise}
 C {lab_pin.sym} 1620 1800 0 0 {name=l250 lab=vstore}
 C {lab_pin.sym} 1620 1770 0 0 {name=l251 lab=rs2}
 C {lab_pin.sym} 1620 1830 0 0 {name=l252 lab=out2}
 T {as MSC1} 1640 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MSC10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MSC12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1800 0 0 {name=l253 lab=rise}
 C {lab_pin.sym} 2020 1800 0 0 {name=l254 lab=vstore}
 C {lab_pin.sym} 2020 1770 0 0 {name=l255 lab=rs2}
 C {lab_pin.sym} 2020 1830 0 0 {name=l256 lab=out2}
 T {as MSC1} 2040 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1800 0 0 {name=MSC11 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1800 0 0 {name=MSC13 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 1800 0 0 {name=l257 lab=rise}
 C {lab_pin.sym} 2420 1800 0 0 {name=l258 lab=vstore}
 C {lab_pin.sym} 2420 1770 0 0 {name=l259 lab=rs2}
 C {lab_pin.sym} 2420 1830 0 0 {name=l260 lab=out2}
 T {as MSC1} 2440 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MSC12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MSC14 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 1800 0 0 {name=l261 lab=rise}
 C {lab_pin.sym} 2820 1800 0 0 {name=l262 lab=vstore}
 C {lab_pin.sym} 2820 1770 0 0 {name=l263 lab=rs2}
 C {lab_pin.sym} 2820 1830 0 0 {name=l264 lab=out2}
 T {as MSC1} 2840 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1800 0 0 {name=MSC13 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3180 1800 0 0 {name=l265 lab=rise}
-C {lab_pin.sym} 3220 1800 0 0 {name=l266 lab=vstore}
-C {lab_pin.sym} 3220 1770 0 0 {name=l267 lab=rs2}
-C {lab_pin.sym} 3220 1830 0 0 {name=l268 lab=out2}
-T {as MSC1} 3240 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1800 0 0 {name=MSC14 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3580 1800 0 0 {name=l269 lab=rise}
-C {lab_pin.sym} 3620 1800 0 0 {name=l270 lab=vstore}
-C {lab_pin.sym} 3620 1770 0 0 {name=l271 lab=rs2}
-C {lab_pin.sym} 3620 1830 0 0 {name=l272 lab=out2}
-T {as MSC1} 3640 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CF model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=l273 lab=vstore}
-C {lab_pin.sym} 0 2130 0 0 {name=l274 lab=fall}
-T {39 fF, 19 nA at 0.5 V/us} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MF L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 2100 0 0 {name=l275 lab=ib}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1800 0 0 {name=CF model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 1770 0 0 {name=l265 lab=vstore}
+C {lab_pin.sym} 3200 1830 0 0 {name=l266 lab=fall}
+T {58 fF, 29 nA at 0.5 V/us, sized on the release at tt now that the pair no longer kicks vref} 3240 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1800 0 0 {name=MF L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 1800 0 0 {name=l267 lab=ib}
+C {lab_pin.sym} 3620 1800 0 0 {name=l268 lab=gnd}
+C {lab_pin.sym} 3620 1770 0 0 {name=l269 lab=pfall}
+C {lab_pin.sym} 3620 1830 0 0 {name=l270 lab=fall}
+T {fall sensor, gate on the ib line, 2 units of MB1 so it conducts before fall reaches gnd} 3640 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MFE L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2100 0 0 {name=l271 lab=en}
+C {lab_pin.sym} 20 2100 0 0 {name=l272 lab=gnd}
+C {lab_pin.sym} 20 2070 0 0 {name=l273 lab=fall}
+C {lab_pin.sym} 20 2130 0 0 {name=l274 lab=fe}
+T {MFB path only while en is high, weak so fall comes down over tens of ns at en rise} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2100 0 0 {name=MFB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 2100 0 0 {name=l275 lab=fe}
 C {lab_pin.sym} 420 2100 0 0 {name=l276 lab=gnd}
-C {lab_pin.sym} 420 2070 0 0 {name=l277 lab=pfall}
-C {lab_pin.sym} 420 2130 0 0 {name=l278 lab=fall}
-T {fall sensor, gate on the ib line, 2 units of MB1 so it conducts before fall reaches gnd} 440 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2100 0 0 {name=MFB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 2100 0 0 {name=l279 lab=fall}
-C {lab_pin.sym} 820 2100 0 0 {name=l280 lab=gnd}
-C {lab_pin.sym} 820 2070 0 0 {name=l281 lab=fall}
-C {lab_pin.sym} 820 2130 0 0 {name=l282 lab=gnd}
-T {holds fall near gnd while vstore rises, lvt and wide so it sits low} 840 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2070 0 0 {name=l277 lab=fe}
+C {lab_pin.sym} 420 2130 0 0 {name=l278 lab=gnd}
+T {holds fall near gnd while vstore rises, lvt and wide so it sits low} 440 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=MFP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 2100 0 0 {name=l279 lab=en}
+C {lab_pin.sym} 820 2100 0 0 {name=l280 lab=vstore}
+C {lab_pin.sym} 820 2070 0 0 {name=l281 lab=vstore}
+C {lab_pin.sym} 820 2130 0 0 {name=l282 lab=fall}
+T {fall on vstore while en is low} 840 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2100 0 0 {name=MFD L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 2100 0 0 {name=l283 lab=pfall}
 C {lab_pin.sym} 1220 2100 0 0 {name=l284 lab=vstore}

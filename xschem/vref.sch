@@ -17,12 +17,12 @@ C {lab_pin.sym} 420 0 0 0 {name=l6 lab=gnd}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=x1}
 C {lab_pin.sym} 420 30 0 0 {name=l8 lab=s1}
 T {follower, s1 = ib - Vgs_lvt} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 0 0 0 {name=MC1 L=0.8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 0 0 0 {name=MC1 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=gnd}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=pf}
 C {lab_pin.sym} 820 30 0 0 {name=l12 lab=x1}
-T {native cascode, holds ML1 drain near ib} 840 -60 0 0 0.2 0.2 {}
+T {native cascode, holds ML1 drain near ib, narrow for little drain capacitance on pf} 840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPF L=8 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=pf}
 C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vstore}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 20 300 0 0 {name=l30 lab=gnd}
 C {lab_pin.sym} 20 270 0 0 {name=l31 lab=c2}
 C {lab_pin.sym} 20 330 0 0 {name=l32 lab=s1}
 T {diode on s1, body at gnd} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 300 0 0 {name=MC2 L=0.8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 300 0 0 {name=MC2 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l33 lab=c2}
 C {lab_pin.sym} 420 300 0 0 {name=l34 lab=gnd}
 C {lab_pin.sym} 420 270 0 0 {name=l35 lab=vstore}
 C {lab_pin.sym} 420 330 0 0 {name=l36 lab=x2}
-T {native cascode, keeps vstore off ML2} 440 240 0 0 0.2 0.2 {}
+T {native cascode, keeps vstore off ML2, narrow for a small gate on c2} 440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=ML2 L=2 W=4.1 nf=1 mult=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l37 lab=c2}
 C {lab_pin.sym} 820 300 0 0 {name=l38 lab=gnd}
@@ -89,12 +89,12 @@ C {lab_pin.sym} 2420 300 0 0 {name=l54 lab=gnd}
 C {lab_pin.sym} 2420 270 0 0 {name=l55 lab=c3}
 C {lab_pin.sym} 2420 330 0 0 {name=l56 lab=s2}
 T {diode on s2, body at gnd} 2440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 600 0 0 {name=MC3 L=0.8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 600 0 0 {name=MC3 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l57 lab=c3}
 C {lab_pin.sym} 20 600 0 0 {name=l58 lab=gnd}
 C {lab_pin.sym} 20 570 0 0 {name=l59 lab=vstore}
 C {lab_pin.sym} 20 630 0 0 {name=l60 lab=x3}
-T {native cascode, keeps vstore off ML3} 40 540 0 0 0.2 0.2 {}
+T {native cascode, keeps vstore off ML3, narrow for a small gate on c3} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=ML3 L=2 W=4.1 nf=1 mult=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l61 lab=c3}
 C {lab_pin.sym} 420 600 0 0 {name=l62 lab=gnd}

@@ -11,9 +11,9 @@ In the cold start stand-in (a scratch deck that charges 10.55 pF from a Norton f
 - The same short gave the core a loop gain of four during the kick. With a weak supply, MKP then held pg near 0 V, and MI1 could not raise zb at 0.78 V, so the kick never ended.
 - With an ideal current into ib (300 nA for 0.15 us, then 12.84 nA) and all else unchanged, en came at 1.515 V and 4.063 us with vref 0.3990 V at 1.45 V, so the shape of the current into ib_ref costs about 0.18 us.
 
-## Fix
+## What was built
 
-MKR now charges ib_ref through CKR, a 9 um x 9 um MIM capacitor (about 0.17 pF) in series. The charge into ib_ref is bounded by CKR times the swing of kr, and the current falls from 140 nA to 50 nA within 0.5 us as kr approaches vstore. MKS is removed, so the resistor carries its own current during the kick and the core leaves the kick within about 0.05 V of its final pg. MKP stays, because the core needs it on the 1 us ramp of ref_start. MK, the sense inverter, the ready delay and the vref cell are as before.
+MKR charged ib_ref through CKR, a 9 um x 9 um MIM capacitor (about 0.17 pF) in series. The charge into ib_ref was bounded by CKR times the swing of kr, and the current fell from 140 nA to 50 nA within 0.5 us as kr approaches vstore. MKS was removed, so the resistor carried its own current during the kick and the core left the kick within about 0.05 V of its final pg. MKP stayed, because the core needs it on the 1 us ramp of ref_start. MK, the sense inverter, the ready delay and the vref cell were as before.
 
 | Stand-in, schematic, no samples | before | after |
 |---|---|---|
@@ -38,6 +38,12 @@ With 30 mismatch samples every run of the stand-in reaches 1.49 V at tt, ss_cold
 | t_ready_us after | 0.267 | 0.532 | 0.243 |
 
 The quiescent bench gives 150.45 nA at tt as before. vref_spread (30 samples) prints 0.3729 V to 0.3995 V at tt and 0.3672 V to 0.3939 V at ss_cold, the same as before. The monitor bench (30 samples) gives ua from 1.373 V to 1.549 V at tt and from 1.323 V to 1.502 V at ss_cold, also unchanged.
+
+## Not kept
+
+The change was taken out again, because without MKS the reference starts low at ss_cold. On the fast ramp of monitor_fast at ss_cold the tap crossed a vref still recovering from the kick at vstore 1.193 V, and en followed 0.513 us later at 1.447 V, against 0.15 us for decision_rise (0.033 us without the change). In service at ss_cold en rose at 1.395 V and was released at 0.869 V, and the node fell to 0.833 V (0.998 V without the change). MKS removed with MKR as before gave the same (0.512 us, 1.382 V, 0.820 V), and CKR at 12 um and 15 um did not help (0.504 us and 0.507 us), so the short of the resistor is what the reference needs at ss_cold. With the whole harvester at tt the change brought the first enable to 3.941 us (top_start, schematic, with the match tuned at 1.1 V held), so it is the step that the 4 us row still lacks. A kick that leaves the core on its final current needs a start-up that ends on the PMOS side of the core and a ready that looks at vref (design review R1).
+
+Every figure in this section is from runs of `signoff sim` on the sign-off benches, schematic, nominal.
 
 ## What was tried
 

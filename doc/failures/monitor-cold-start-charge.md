@@ -22,9 +22,7 @@ The current into vref is the gate current of MI1. Below the crossing MI2 takes t
 
 The gate of MI2 was also part of the divider. It coupled the tap to the tail and lifted the tap by about 20 mV at 1.5 V on ramp_t, and Ua at tt and ss_cold, which the capacitors set, had been tuned with it in place.
 
-## What was tried
-
-The version below was built and run, and only its larger MA was kept. Once the bias carried the ready delay and kick of bias-ready-charge.md and bias-kick-tail.md, the monitor bench with 30 samples at ss_cold gave Ua from 1.297 V to 1.532 V with this version (sigma 63 mV, four samples under 1.35 V), against 1.323 V to 1.502 V with the old 8 um2 pair, divider and fall sensor and the larger MA (sigma 47 mV, three samples under 1.35 V), schematic. The smaller pair widens the spread more than it saves in the cold start, so the old cell stays. top_start at tt then gives the first enable at 3.980 us with the old cell and at 3.941 us with this version (schematic, with the match of top-cold-start-time.md).
+## Fix
 
 - The input pair is W 1.41 um, L 2.83 um (4 um2, the same W/L as before). The monitor now pushes 0.94 nA into vref on average between 1.1 V and 1.6 V (ramp_t2, tt), and 1.0 nA to 1.2 nA in the 50 mV steps from 1.15 V to 1.35 V.
 - CF is parked on the storage node while en is low. MFP ties fall to vstore and MFE, in series above MFB, opens the clamp path. CF then takes no charge on the cold start and is charged once when en rises, which the tag load hardly notices. MFE is weak (W 0.42 um, L 4 um) so fall comes down slowly at en rise.
@@ -32,7 +30,7 @@ The version below was built and run, and only its larger MA was kept. Once the b
 - The divider capacitors are C1 98 fF, C2 35 fF and C3 4 fF (were 161 fF, 55 fF and 6 fF). C2 was retuned for Ua at tt and ss_cold with the smaller MI2 gate on the tap.
 - The diodes above the tap are W 8.94 um and the three that MH shorts W 7.9 um (all were W 8.85 um). This restores the hysteresis at ff_hot, where the stack sets the ratio, and keeps Ua there near its old value.
 - The tail has 8 rise copies (was 10).
-- MA, which releases the guard on out2, is W 0.84 um, L 1 um (was W 0.42 um, L 0.5 um). This change is kept. With the new pair, sample 1 of the monitor bench at ss_cold made the decision at about 1.42 V, but the small MA carried less than MAP and held live high, so en never rose. The same W/L at four times the area removes that sample.
+- MA, which releases the guard on out2, is W 0.84 um, L 1 um (was W 0.42 um, L 0.5 um). With the new pair, sample 1 of the monitor bench at ss_cold made the decision at about 1.42 V, but the small MA carried less than MAP and held live high, so en never rose. The same W/L at four times the area removes that sample.
 
 | ramp_t, schematic | Before | After |
 |---|---|---|

@@ -40,9 +40,9 @@ With the blocks in place, vstore at tt reached 1.50 V at 4.10 us, and the multip
 
 The -15 dBm point with a low held voltage loads the multiplier about as the -10 dBm point does at 1.65 V, so it serves both rows. A tuning at tt with 1.1 V held gave the best worst margin of the points run, about 0.19 us of cold start over the 1.65 V point, with more current at ss_cold as well. The search is a local one, so neighbouring points scatter by a few hundredths of a microamp.
 
-The first cut had kept the tuning point of the first design review (R6), tt with 1.65 V held. Harvester architecture (Top level) now leaves the corner and the held voltage of the tuning point to the smallest worst margin over mult_iout at ss_cold and main_cold_start at tt, and names the tuning point as a lever of the 4 us row (Budgets). The match is therefore tuned at -15 dBm, tt, with 1.1 V held (spice/match.spice, scripts/tune_match.py). With the cells as they stand, this moves the first enable in top_start at tt from 4.193 us to 4.015 us (cells before the kick change) and mult_iout at ss_cold from 3.000 uA to 3.105 uA (schematic, `signoff sim`). The tuning is to be rerun on the extracted multiplier.
+The first cut had kept the tuning point of the first design review (R6), tt with 1.65 V held. Harvester architecture (Top level) now leaves the corner and the held voltage of the tuning point to the smallest worst margin over mult_iout at ss_cold and main_cold_start at tt, and names the tuning point as a lever of the 4 us row (Budgets). The match is therefore tuned at -15 dBm, tt, with 1.1 V held (spice/match.spice, scripts/tune_match.py). With the cells as they stand, this moves the first enable in top_start at tt from 4.193 us to 4.015 us (cells as they stand) and mult_iout at ss_cold from 3.000 uA to 3.105 uA (schematic, `signoff sim`). The tuning is to be rerun on the extracted multiplier.
 
-## Where it stands
+## Block charge before these changes
 
 With the 1.65 V tuning and the cells of the second round, the sign-off runs of 2026-12-25 give the first enable at tt at 4.30 us with vstore at 1.542 V, and at 4.29 us with 1.546 V once the monitor's out2 guard is in (top_start, schematic). A scratch copy of top_start, run before the guard, with a 0 V source in each block's supply, run beside a second multiplier and match into Cst alone, shows where the time goes (`signoff sim`, tt, schematic):
 
@@ -60,19 +60,20 @@ With the 1.65 V tuning and the cells of the second round, the sign-off runs of 2
 
 The split of the clamp comes from a scratch deck that charges 10.55 pF from a Norton stand-in of the multiplier with all four blocks in place. In the same deck en comes at 1.540 V, about 50 mV above the monitor's Ua on a 1 V/ms ramp, because vref is still about 4 % high at 1.45 V (bias-kick-overdrive.md). With an ideal 0.39 V reference the first enable moves from 4.34 us to 4.16 us. In a third copy of that deck the bias and the reference were replaced by ideal stand-ins (120 nA of DC draw from 0.8 V up, ib_clamp and ib_mon of 6 nA, vref at 0.39 V, a scratch check only), and vstore still took 3.96 us to reach 1.49 V, because the clamp took 0.68 pC and the monitor 0.44 pC. The row therefore needed a reference that has settled by about 1.35 V and also roughly 1 pC less block charge, mostly in the clamp and the monitor, where the plan budgets 0.05 us of block current in all.
 
-## What meets the row
+## Where it stands now
 
-Three changes together meet the row on the schematic:
+Four changes bring the first enable close to the row on the schematic:
 
 - the ready delay no longer charges a capacitor and resistor bodies that follow vstore (bias-ready-charge.md),
-- the kick charges ib_ref through a series capacitor and no longer shorts the core resistor, so vref leaves the kick with a smaller overshoot and no tail from the core (bias-kick-tail.md),
+- the clamp's OTA tail runs from wake-up, so the input pair no longer kicks vref at ready (clamp-tail-switch.md),
+- the monitor takes less charge and pushes less current into vref (monitor-cold-start-charge.md),
 - the match is tuned with 1.1 V held, as above.
 
 | top_start at tt, schematic, `signoff sim` | First enable | vstore at en |
 |---|---|---|
-| Cells as on 2026-12-25 before these changes, 1.65 V tuning | 4.294 us | 1.546 V |
-| New ready delay, clamp tail from wake-up, 1.65 V tuning | 4.193 us | 1.544 V |
-| The same with the 1.1 V tuning | 4.015 us | 1.551 V |
-| And the new kick (cells as they stand) | 3.980 us | 1.549 V |
+| Cells of 2026-12-25 before these changes, 1.65 V tuning | 4.294 us | 1.546 V |
+| The first three changes, 1.65 V tuning | 4.193 us | 1.544 V |
+| The same with the 1.1 V tuning (cells as they stand) | 4.015 us | 1.550 V |
+| And the bounded kick of bias-kick-tail.md, not kept | 3.941 us | 1.549 V |
 
-The margin is 20 ns. In the stand-in the blocks still take about 1.3 pC up to 1.49 V (bias 0.39 pC, vref 0.25 pC, clamp 0.73 pC, monitor 0.3 pC), and vref is still 14 mV high at 1.45 V, so the clamp's slew path (clamp-slew-charge.md) and the rest of the kick (bias-kick-tail.md) remain the levers for the extracted multiplier.
+The row misses by 15 ns. The bounded kick meets it, but without the short of the core resistor the reference starts low at ss_cold, and decision_rise and the service run at ss_cold fail (bias-kick-tail.md). In the stand-in the blocks still take about 1.5 pC up to 1.49 V (bias 0.47 pC, vref 0.38 pC, clamp 0.73 pC, monitor 0.22 pC), and vref is still 17 mV high at 1.45 V, so the remaining levers are the clamp's slew path (clamp-slew-charge.md), a kick that leaves the core on its final current, and a ready that looks at vref. The row stays in signoff/pending.
