@@ -41,7 +41,7 @@ The quiescent bench gives 150.45 nA at tt as before. vref_spread (30 samples) pr
 
 ## Not kept
 
-The change was taken out again, because without MKS the reference starts low at ss_cold. On the fast ramp of monitor_fast at ss_cold the tap crossed a vref still recovering from the kick at vstore 1.193 V, and en followed 0.513 us later at 1.447 V, against 0.15 us for decision_rise (0.033 us without the change). In service at ss_cold en rose at 1.395 V and was released at 0.869 V, and the node fell to 0.833 V (0.998 V without the change). MKS removed with MKR as before gave the same (0.512 us, 1.382 V, 0.820 V), and CKR at 12 um and 15 um did not help (0.504 us and 0.507 us), so the short of the resistor is what the reference needs at ss_cold. With the whole harvester at tt the change brought the first enable to 3.941 us (top_start, schematic, with the match tuned at 1.1 V held), so it is the step that the 4 us row still lacks. A kick that leaves the core on its final current needs a start-up that ends on the PMOS side of the core and a ready that looks at vref (design review R1).
+The change was taken out again, because without MKS the reference starts low at ss_cold. On the fast ramp of monitor_fast at ss_cold the tap crossed a vref still recovering from the kick at vstore 1.193 V, and en followed 0.513 us later at 1.447 V, against 0.15 us for decision_rise (0.033 us without the change). In service at ss_cold en rose at 1.395 V and was released at 0.869 V, and the node fell to 0.833 V (0.998 V without the change). MKS removed with MKR as before gave the same (0.512 us, 1.382 V, 0.820 V), and CKR at 12 um and 15 um did not help (0.504 us and 0.507 us), so the short of the resistor is what the reference needs at ss_cold. With the whole harvester at tt the change brought the first enable to 3.941 us (top_start, schematic, with the match tuned at 1.1 V held and the monitor's 2 um2 input pair of monitor-cold-start-charge.md), so it is the step that the 4 us row still lacks. A kick that leaves the core on its final current needs a start-up that ends on the PMOS side of the core and a ready that looks at vref (design review R1).
 
 Every figure in this section is from runs of `signoff sim` on the sign-off benches, schematic, nominal.
 

@@ -76,4 +76,4 @@ Four changes bring the first enable close to the row on the schematic:
 | The same with the 1.1 V tuning (cells as they stand) | 4.015 us | 1.550 V |
 | And the bounded kick of bias-kick-tail.md, not kept | 3.941 us | 1.549 V |
 
-The row misses by 15 ns. The bounded kick meets it, but without the short of the core resistor the reference starts low at ss_cold, and decision_rise and the service run at ss_cold fail (bias-kick-tail.md). In the stand-in the blocks still take about 1.5 pC up to 1.49 V (bias 0.47 pC, vref 0.38 pC, clamp 0.73 pC, monitor 0.22 pC), and vref is still 17 mV high at 1.45 V, so the remaining levers are the clamp's slew path (clamp-slew-charge.md), a kick that leaves the core on its final current, and a ready that looks at vref. The row stays in signoff/pending.
+The second and fourth rows were run with the monitor's 2 um2 input pair, tried before the 4 um2 pair that stands (monitor-cold-start-charge.md), and the third row with the 2 um2 pair gives the same 4.015 us as the cells as they stand in the whole sign-off run. The row misses by 15 ns. The bounded kick meets it, but without the short of the core resistor the reference starts low at ss_cold, and decision_rise and the service run at ss_cold fail (bias-kick-tail.md). In the stand-in the blocks still take about 1.5 pC up to 1.49 V (bias 0.47 pC, vref 0.38 pC, clamp 0.73 pC, monitor 0.22 pC), and vref is still 17 mV high at 1.45 V, so the remaining levers are the clamp's slew path (clamp-slew-charge.md), a kick that leaves the core on its final current, and a ready that looks at vref. The row stays in signoff/pending.
