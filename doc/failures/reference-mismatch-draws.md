@@ -21,7 +21,7 @@ Both rows have only about 3 sigma of margin, because vref spreads 2.3 times more
 - Ua over 30 samples has sigma 53 mV at every corner in the new set. With vref replaced by an ideal source at its nominal value, the monitor with its earlier 8 um2 pair still spread with sigma 28 mV at ss_cold, so vref and the monitor's own pair and divider contribute about equally.
 - Nominal Ua at ss_cold sits about 50 mV under tt, so ss_cold takes the low tail.
 
-Larger MH2 and MH3 diodes (W 2 um, L 4 um) left the vref sigma at 7.9 mV at tt and moved vref by 18 mV, so the spread does not come from those two devices. Larger clamp divider diodes (W 2 um, L 6 um) lowered sample 19 at ff_hot from 114 uA to 10 uA but did not bring it under 100 nA.
+A monitor clamp diode MCL four times larger (W 0.84 um, L 2 um) left the 30-sample Ua set at ss_cold unchanged (sigma 46.6 mV, 1.323 V at worst, with the 8 um2 pair). Larger MH2 and MH3 diodes (W 2 um, L 4 um) left the vref sigma at 7.9 mV at tt and moved vref by 18 mV, so the spread does not come from those two devices. Larger clamp divider diodes (W 2 um, L 6 um) lowered sample 19 at ff_hot from 114 uA to 10 uA but did not bring it under 100 nA.
 
 ## Fix
 
