@@ -26,7 +26,7 @@ The cases below come from the Design review of the harvester plan, which was wri
      - Tag load on at Umin with RF off. The node falls at 0.4 V/us to 0.8 V/us, and a nanoamp comparator takes 0.5 us to 2 us to release, so vstore ends below the 1.1 V floor.
      - serious
      - The release is budgeted as an undershoot. Umin is at least 1.25 V by design, and the comparator's current rises while en is high.
-     - service prints v_low_v with RF off (project row, at least 1.1 V), top_start prints it in the cold start. At tt v_low_v is 1.048 V (listed), and 1.30 V in top_start.
+     - service prints v_low_v with RF off (project row, at least 1.1 V), and top_start prints it in the cold start up to 0.3 us after the first release (project row service_floor_start). At tt v_low_v is 1.048 V (listed), and 1.250 V in top_start, which fails at ss_cold with 1.027 V (listed).
    * - R4
      - Reference start-up at ss_cold, 0 C. The beta multiplier wakes near 1.0 V, and vref then slews 0.5 V on 8 nA into 70 fF, which takes 4.4 us against the 3 us row.
      - serious

@@ -28,13 +28,13 @@ The match is a board part outside the drawn core. Its subcircuit also holds the 
 
 ## Results at tt
 
-Every figure below is from the schematic (no layout exists yet) and comes from one whole sign-off run, `signoff run signoff/harvester.toml` of 2026-12-25, at tt, each from the bench named. The match is tuned at -15 dBm, tt, with 1.1 V held, the point with the best worst margin over mult_iout at ss_cold and main_cold_start at tt (doc/failures/top-cold-start-time.md).
+Every figure below is from the schematic (no layout exists yet) and comes from one whole sign-off run, `signoff run signoff/harvester.toml` of 2026-12-25, at tt, each from the bench named. The lowest node in the cold start comes from runs of the top_start bench with `signoff sim` on 2026-12-26, since the bench now runs past the first release. The match is tuned at -15 dBm, tt, with 1.1 V held, the point with the best worst margin over mult_iout at ss_cold and main_cold_start at tt (doc/failures/top-cold-start-time.md).
 
 | Figure | Bench and figure | tt | Limit |
 |---|---|---|---|
 | First enable after a cold start at -10 dBm, tag load | top_start t_enable_us | 4.015 us | at most 4 us (missed) |
 | vstore at the first enable | top_start v_enable_v | 1.550 V | 1.35 V to 1.65 V |
-| Lowest vstore after the first enable | top_start v_low_v | 1.304 V | at least 1.1 V |
+| Lowest vstore from the first enable to 0.3 us after the first release, or with the tag carried | top_start v_low_v | 1.250 V (1.027 V at ss_cold) | at least 1.1 V (missed at ss_cold) |
 | Highest vstore in the cold start | top_start v_high_v | 1.550 V | at most 1.95 V |
 | Highest vstore, and lowest over the last 5 us, tag idle | top_hold v_store_v | 1.850 V, 1.742 V | 1.65 V to 1.95 V |
 | Multiplier output into 1.65 V at -10 dBm | mult iout_ua | 4.72 uA (3.11 uA at ss_cold) | at least 3 uA |
@@ -59,7 +59,7 @@ Every figure below is from the schematic (no layout exists yet) and comes from o
 
 ## Open items
 
-This is a first cut on transistors. The multiplier is not drawn yet, so every figure comes from the schematic, and the real-number model is not built. The cold start at tt misses its 4 us (main_cold_start) by 15 ns. The blocks still take about 1.5 pC from the storage node before Ua, mostly in the clamp's slew path, and the reference is still about 4 % high when the node passes 1.45 V (doc/failures/top-cold-start-time.md). The reference spreads more than 2.5 %, and in the present 30-sample set that takes one clamp sample over 100 nA and four Ua samples at ss_cold under 1.35 V (doc/failures/reference-mismatch-draws.md), so the planted clamp fault cannot be judged. The release with RF off comes too late, and the overload cases still pass 1.95 V at one corner or more. Each of these stands in signoff/pending with its figure and cause, and doc/failures/ holds the notes on what was tried.
+This is a first cut on transistors. The multiplier is not drawn yet, so every figure comes from the schematic, and the real-number model is not built. The cold start at tt misses its 4 us (main_cold_start) by 15 ns. The blocks still take about 1.5 pC from the storage node before Ua, mostly in the clamp's slew path, and the reference is still about 4 % high when the node passes 1.45 V (doc/failures/top-cold-start-time.md). The reference spreads more than 2.5 %, and in the present 30-sample set that takes one clamp sample over 100 nA and four Ua samples at ss_cold under 1.35 V (doc/failures/reference-mismatch-draws.md), so the planted clamp fault cannot be judged. After a cold-start enable at ss_cold the release comes 0.2 V below Umin and the node falls to 1.027 V, because the fall node of the monitor is still high when the tag has drained the node (service_floor_start). The release with RF off comes too late, and the overload cases still pass 1.95 V at one corner or more. Each of these stands in signoff/pending with its figure and cause, and doc/failures/ holds the notes on what was tried.
 
 ## Set-up and use
 
