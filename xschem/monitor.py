@@ -15,7 +15,7 @@ for i in range(28):
     else:
         d.append(mos('pfet',PL,f'MD{i+1}',7.9,2,low,low,high,high,'narrower, so the three diodes that MH shorts set Ua at ff_hot' if i==25 else 'as MD26'))
 d.append(mim('C1',7.0,7.0,'inp','gnd','98 fF, swamps the 3 fF wire and the MI2 gate on the tap'))
-d.append(mim('C2',4.17,4.17,'vstore','inp','35 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp'))
+d.append(mim('C2',4.18,4.18,'vstore','inp','35 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp'))
 d.append(mim('C3',1.4,1.4,'inp','en','4 fF driven by en, moves the capacitive ratio with MH'))
 d.append(mos('pfet',P,'MH',0.42,0.15,'top','enb','vstore','vstore','shorts 3 top diodes while en is high, tap 7/25'))
 
@@ -27,8 +27,8 @@ d.append(mos('pfet',PL,'MB3',0.84,1,'pbias','pbias','vstore','vstore','PMOS bias
 # FIRST STAGE
 for i in range(2):
     d.append(mos('pfet',PL,f'MT{i+1}',0.42,1,'tail','pbias','vstore','vstore','standing tail, 2 units, about 10 nA' if i==0 else 'as MT1'))
-d.append(mos('pfet',PL,'MI1',1.41,2.83,'mirror','vref','tail','tail','input pair, lvt for 1.1 V at ss_cold, 4 um2 trades the Ua spread against the charge its gate pushes into vref on a ramp'))
-d.append(mos('pfet',PL,'MI2',1.41,2.83,'out1','inp','tail','tail','input pair, out1 high reads as below Ua'))
+d.append(mos('pfet',PL,'MI1',1.84,2.17,'mirror','vref','tail','tail','input pair, lvt for 1.1 V at ss_cold, 4 um2 trades the Ua spread against the charge its gate pushes into vref on a ramp, W/L 0.85 leaves the boosted tail headroom at a falling crossing near 1.1 V'))
+d.append(mos('pfet',PL,'MI2',1.84,2.17,'out1','inp','tail','tail','input pair, out1 high reads as below Ua'))
 d.append(mos('nfet',N,'ML1',1,4,'mirror','mirror','gnd','gnd','mirror load, 4 um2 for matching'))
 d.append(mos('nfet',N,'ML2',1,4,'out1','mirror','gnd','gnd','mirror load'))
 d.append(mos('nfet',N,'MCL',0.42,1,'out1','out1','gnd','gnd','holds out1 near 0.45 V, just above the MC1 threshold, so the rising decision swings little'))
@@ -58,12 +58,12 @@ for i in range(14):
 # MB1 to conduct from about 30 mV above gnd.
 # The boost only serves the release, so while en is low MFP parks fall on
 # vstore and MFE opens the path of MFB. CF then takes no charge on the cold
-# start, and pays CF*vstore once when en rises. MFE sits above MFB, because
-# a switch under it leaves their middle node floating high while en is low,
-# and its fall at en rise kicked fall below gnd and fired the boost.
+# start, and pays CF*vstore once when en rises, through MK below. MFE sits
+# above MFB, because a switch under it leaves their middle node floating
+# high while en is low.
 d.append(mim('CF',5.4,5.4,'vstore','fall','58 fF, 29 nA at 0.5 V/us, sized on the release at tt now that the pair no longer kicks vref'))
 d.append(mos('nfet',N,'MF',0.84,1,'pfall','ib','fall','gnd','fall sensor, gate on the ib line, 2 units of MB1 so it conducts before fall reaches gnd'))
-d.append(mos('nfet',N,'MFE',0.42,4,'fall','en','fe','gnd','MFB path only while en is high, weak so fall comes down over tens of ns at en rise'))
+d.append(mos('nfet',N,'MFE',0.42,4,'fall','en','fe','gnd','MFB path only while en is high'))
 d.append(mos('nfet',NL,'MFB',2,0.5,'fe','fe','gnd','gnd','holds fall near gnd while vstore rises, lvt and wide so it sits low'))
 d.append(mos('pfet',P,'MFP',0.42,0.15,'fall','en','vstore','vstore','fall on vstore while en is low'))
 d.append(mos('pfet',PL,'MFD',0.42,1,'pfall','pfall','vstore','vstore','fall sensor diode, unit of the copies'))
@@ -97,6 +97,21 @@ d.append(mos('nfet',NL,'MN3',1,0.5,'en','below','gnd','gnd','lvt pull-downs win 
 d.append(mos('nfet',NL,'MN4',1,0.5,'en','readyb','gnd','gnd','holds en low until ready'))
 d.append(mos('pfet',P,'MN5',0.84,0.15,'enb','en','vstore','vstore','enb for the tap short'))
 d.append(mos('nfet',N,'MN6',0.42,0.15,'enb','en','gnd','gnd','enb for the tap short'))
+
+# FALL RESET
+# MFB alone brings a parked fall node down too slowly, so after a cold-start
+# enable the boost missed the first release. CK lifts kick as en rises, MK
+# pulls fall to gnd within nanoseconds, and MKB bleeds kick away in a few
+# tenths of a microsecond. MKP holds the fall copies off meanwhile, because
+# the boost onset lifts the tail and, through MI1, vref. While out2 is still
+# settling that made en chatter at Ua, and near the falling crossing it
+# makes a false start, so the reset ends well before any release.
+d.append(mim('CK',1.4,1.4,'en','kick','4 fF, lifts kick about 1 V as en rises'))
+d.append(mos('nfet',N,'MKB',0.84,1,'kick','ib','gnd','gnd','bleeds kick at 2 ib, about 0.4 us at ss_cold'))
+d.append(mos('nfet',N,'MK',0.42,0.5,'fall','kick','gnd','gnd','pulls fall to gnd while kick is high'))
+d.append(mos('nfet',N,'MKN',0.42,0.5,'kickb','kick','gnd','gnd','kick inverter'))
+d.append(mos('pfet',PL,'MKU',0.42,0.5,'kickb','pbias','vstore','vstore','current-source pull-up, about 2 ib'))
+d.append(mos('pfet',P,'MKP',0.42,1,'pfall','kickb','vstore','vstore','fall copies off while kick is high, L 1 against leakage at ff_hot'))
 
 # WIRE LOADS
 d.append(capa('CW1','3f','inp','gnd','wire load'))

@@ -177,7 +177,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=C1 model=cap_mim_m3_1 W=7 L
 C {lab_pin.sym} 3200 570 0 0 {name=l113 lab=inp}
 C {lab_pin.sym} 3200 630 0 0 {name=l114 lab=gnd}
 T {98 fF, swamps the 3 fF wire and the MI2 gate on the tap} 3240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 600 0 0 {name=C2 model=cap_mim_m3_1 W=4.17 L=4.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 600 0 0 {name=C2 model=cap_mim_m3_1 W=4.18 L=4.18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 570 0 0 {name=l115 lab=vstore}
 C {lab_pin.sym} 3600 630 0 0 {name=l116 lab=inp}
 T {35 fF, sets Ua at tt and ss_cold, where the capacitors lead on a 1 V/ms ramp} 3640 540 0 0 0.2 0.2 {}
@@ -221,13 +221,13 @@ C {lab_pin.sym} 2420 900 0 0 {name=l140 lab=vstore}
 C {lab_pin.sym} 2420 870 0 0 {name=l141 lab=vstore}
 C {lab_pin.sym} 2420 930 0 0 {name=l142 lab=tail}
 T {as MT1} 2440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 900 0 0 {name=MI1 L=2.83 W=1.41 nf=1 mult=1 ad=0.4089 as=0.4089 pd=3.4 ps=3.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 900 0 0 {name=MI1 L=2.17 W=1.84 nf=1 mult=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 900 0 0 {name=l143 lab=vref}
 C {lab_pin.sym} 2820 900 0 0 {name=l144 lab=tail}
 C {lab_pin.sym} 2820 870 0 0 {name=l145 lab=tail}
 C {lab_pin.sym} 2820 930 0 0 {name=l146 lab=mirror}
-T {input pair, lvt for 1.1 V at ss_cold, 4 um2 trades the Ua spread against the charge its gate pushes into vref on a ramp} 2840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 900 0 0 {name=MI2 L=2.83 W=1.41 nf=1 mult=1 ad=0.4089 as=0.4089 pd=3.4 ps=3.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, lvt for 1.1 V at ss_cold, 4 um2 trades the Ua spread against the charge its gate pushes into vref on a ramp, W/L 0.85 leaves the boosted tail headroom at a falling crossing near 1.1 V} 2840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 900 0 0 {name=MI2 L=2.17 W=1.84 nf=1 mult=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 900 0 0 {name=l147 lab=inp}
 C {lab_pin.sym} 3220 900 0 0 {name=l148 lab=tail}
 C {lab_pin.sym} 3220 870 0 0 {name=l149 lab=tail}
@@ -420,7 +420,7 @@ C {lab_pin.sym} -20 2100 0 0 {name=l271 lab=en}
 C {lab_pin.sym} 20 2100 0 0 {name=l272 lab=gnd}
 C {lab_pin.sym} 20 2070 0 0 {name=l273 lab=fall}
 C {lab_pin.sym} 20 2130 0 0 {name=l274 lab=fe}
-T {MFB path only while en is high, weak so fall comes down over tens of ns at en rise} 40 2040 0 0 0.2 0.2 {}
+T {MFB path only while en is high} 40 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2100 0 0 {name=MFB L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 2100 0 0 {name=l275 lab=fe}
 C {lab_pin.sym} 420 2100 0 0 {name=l276 lab=gnd}
@@ -631,22 +631,56 @@ C {lab_pin.sym} 2020 3000 0 0 {name=l412 lab=gnd}
 C {lab_pin.sym} 2020 2970 0 0 {name=l413 lab=enb}
 C {lab_pin.sym} 2020 3030 0 0 {name=l414 lab=gnd}
 T {enb for the tap short} 2040 2940 0 0 0.2 0.2 {}
-C {capa.sym} 2400 3000 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2400 2970 0 0 {name=l415 lab=inp}
-C {lab_pin.sym} 2400 3030 0 0 {name=l416 lab=gnd}
-T {wire load} 2440 2940 0 0 0.2 0.2 {}
-C {capa.sym} 2800 3000 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2800 2970 0 0 {name=l417 lab=out1}
-C {lab_pin.sym} 2800 3030 0 0 {name=l418 lab=gnd}
-T {wire load} 2840 2940 0 0 0.2 0.2 {}
-C {capa.sym} 3200 3000 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 3200 2970 0 0 {name=l419 lab=out2}
-C {lab_pin.sym} 3200 3030 0 0 {name=l420 lab=gnd}
-T {wire load} 3240 2940 0 0 0.2 0.2 {}
-C {capa.sym} 3600 3000 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 3600 2970 0 0 {name=l421 lab=en}
-C {lab_pin.sym} 3600 3030 0 0 {name=l422 lab=gnd}
-T {wire load} 3640 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3000 0 0 {name=CK model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2970 0 0 {name=l415 lab=en}
+C {lab_pin.sym} 2400 3030 0 0 {name=l416 lab=kick}
+T {4 fF, lifts kick about 1 V as en rises} 2440 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 3000 0 0 {name=MKB L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 3000 0 0 {name=l417 lab=ib}
+C {lab_pin.sym} 2820 3000 0 0 {name=l418 lab=gnd}
+C {lab_pin.sym} 2820 2970 0 0 {name=l419 lab=kick}
+C {lab_pin.sym} 2820 3030 0 0 {name=l420 lab=gnd}
+T {bleeds kick at 2 ib, about 0.4 us at ss_cold} 2840 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 3000 0 0 {name=MK L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 3000 0 0 {name=l421 lab=kick}
+C {lab_pin.sym} 3220 3000 0 0 {name=l422 lab=gnd}
+C {lab_pin.sym} 3220 2970 0 0 {name=l423 lab=fall}
+C {lab_pin.sym} 3220 3030 0 0 {name=l424 lab=gnd}
+T {pulls fall to gnd while kick is high} 3240 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 3000 0 0 {name=MKN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 3000 0 0 {name=l425 lab=kick}
+C {lab_pin.sym} 3620 3000 0 0 {name=l426 lab=gnd}
+C {lab_pin.sym} 3620 2970 0 0 {name=l427 lab=kickb}
+C {lab_pin.sym} 3620 3030 0 0 {name=l428 lab=gnd}
+T {kick inverter} 3640 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=MKU L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 3300 0 0 {name=l429 lab=pbias}
+C {lab_pin.sym} 20 3300 0 0 {name=l430 lab=vstore}
+C {lab_pin.sym} 20 3270 0 0 {name=l431 lab=vstore}
+C {lab_pin.sym} 20 3330 0 0 {name=l432 lab=kickb}
+T {current-source pull-up, about 2 ib} 40 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3300 0 0 {name=MKP L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 3300 0 0 {name=l433 lab=kickb}
+C {lab_pin.sym} 420 3300 0 0 {name=l434 lab=vstore}
+C {lab_pin.sym} 420 3270 0 0 {name=l435 lab=vstore}
+C {lab_pin.sym} 420 3330 0 0 {name=l436 lab=pfall}
+T {fall copies off while kick is high, L 1 against leakage at ff_hot} 440 3240 0 0 0.2 0.2 {}
+C {capa.sym} 800 3300 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 800 3270 0 0 {name=l437 lab=inp}
+C {lab_pin.sym} 800 3330 0 0 {name=l438 lab=gnd}
+T {wire load} 840 3240 0 0 0.2 0.2 {}
+C {capa.sym} 1200 3300 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1200 3270 0 0 {name=l439 lab=out1}
+C {lab_pin.sym} 1200 3330 0 0 {name=l440 lab=gnd}
+T {wire load} 1240 3240 0 0 0.2 0.2 {}
+C {capa.sym} 1600 3300 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1600 3270 0 0 {name=l441 lab=out2}
+C {lab_pin.sym} 1600 3330 0 0 {name=l442 lab=gnd}
+T {wire load} 1640 3240 0 0 0.2 0.2 {}
+C {capa.sym} 2000 3300 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 2000 3270 0 0 {name=l443 lab=en}
+C {lab_pin.sym} 2000 3330 0 0 {name=l444 lab=gnd}
+T {wire load} 2040 3240 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -100 0 0 {name=p1 lab=vstore}
 C {iopin.sym} -600 -80 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -60 0 0 {name=p3 lab=ib}
