@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the Design review of the harvester plan, which was written before any circuit existed, and from its second reading (C1 to C3). The plan carries every fix, and no limit was eased. Figures at tt come from the benches named in the last column, in a whole sign-off run (``signoff run signoff/harvester.toml``) of 2026-12-25 on the schematic, with the match tuned at tt with 1.1 V held.
+The cases below come from the Design review of the harvester plan, which was written before any circuit existed, and from its second reading (C1 to C3). The plan carries every fix, and no limit was eased. Figures at tt come from the benches named in the last column, in a whole sign-off run (``signoff run signoff/harvester.toml``) of 2026-12-26 on the schematic, with the match tuned at tt with 1.1 V held.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The cases below come from the Design review of the harvester plan, which was wri
      - Cold start at tt, -10 dBm. The bias wakes near 0.8 V and vstore reaches Umin about 1 us later, while the reference still needs about 3 us. With vref low, both taps sit above it, so en rises early and the shunt turns on. A check of the first enable time alone passes.
      - serious
      - bias drives ready, which holds en and the shunt gate low until ib and vref are within 2 %. The start-up circuit precharges the mirror gates and vref.
-     - top_hold and top_start print v_enable_v (project rows, 1.35 V to 1.65 V), ref_start prints t_ready_us (project row, 0.5 us). At tt v_enable_v is 1.550 V (1.478 V to 1.624 V over the corners) and t_ready_us 0.28 us (0.73 us at ss_cold, listed).
+     - top_hold and top_start print v_enable_v (project rows, 1.35 V to 1.65 V), ref_start prints t_ready_us (project row, 0.5 us). At tt v_enable_v is 1.552 V (1.478 V to 1.632 V over the corners) and t_ready_us 0.28 us (0.73 us at ss_cold, listed).
    * - R2
      - A -2 dBm start from 0 V and a -10 to -2 dBm step. vstore rises at about 8 V/us and passes 1.95 V within 0.25 us, while a 10 nA OTA slews the shunt gate at about 0.1 V/us.
      - serious
      - The OTA tail is boosted by its overdrive, and a slew-triggered overvoltage shunt (C3) holds the rise until the loop takes over. main_hold judges the highest level over the whole run.
-     - overload_start and overload_step print v_peak_v (project rows overload_start_peak and overload_step_peak, at most 1.95 V). At tt the peaks are 1.977 V and 1.861 V, at ss_cold 2.003 V and 1.742 V, at ff_hot 1.942 V and 2.001 V (listed).
+     - overload_start and overload_step print v_peak_v (project rows overload_start_peak and overload_step_peak, at most 1.95 V). At tt the peaks are 1.977 V and 1.862 V, at ss_cold 2.003 V and 1.743 V, at ff_hot 1.936 V and 2.008 V (listed).
    * - R3
      - Tag load on at Umin with RF off. The node falls at 0.4 V/us to 0.8 V/us, and a nanoamp comparator takes 0.5 us to 2 us to release, so vstore ends below the 1.1 V floor.
      - serious
      - The release is budgeted as an undershoot. Umin is at least 1.25 V by design, and the comparator's current rises while en is high.
-     - service prints v_low_v with RF off (project row, at least 1.1 V), and top_start prints it in the cold start up to 0.3 us after the first release (project row service_floor_start). At tt v_low_v is 1.048 V (listed), and 1.250 V in top_start, which fails at ss_cold with 1.027 V (listed).
+     - service prints v_low_v with RF off (project row, at least 1.1 V), and top_start prints it in the cold start up to 0.3 us after the first release (project row service_floor_start). At tt v_low_v is 1.078 V (listed), and 1.260 V in top_start (1.172 V at ss_cold).
    * - R4
      - Reference start-up at ss_cold, 0 C. The beta multiplier wakes near 1.0 V, and vref then slews 0.5 V on 8 nA into 70 fF, which takes 4.4 us against the 3 us row.
      - serious
      - The start-up circuit precharges vref and the mirror gates. The core wakes near 1.0 V at ss_cold at the latest.
-     - ref_start prints t_settle_us (locked row ref_startup, 3 us) with vref loaded by the real input devices. 2.28 us at tt, 2.88 us at ss_cold, 2.11 us at ff_hot.
+     - ref_start prints t_settle_us (locked row ref_startup, 3 us) with vref loaded by the real input devices. 2.31 us at tt, 2.88 us at ss_cold, 2.26 us at ff_hot.
    * - R5
      - Clamp phase margin with the loop broken at the OTA output. The break point carries the Miller capacitor and the highest impedance, so the margin reads 7 or 76 degrees instead of 70, and a Norton pair of plus and minus 10 mV is below the averaging accuracy.
      - serious
@@ -51,7 +51,7 @@ The cases below come from the Design review of the harvester plan, which was wri
      - The chain stores charge too. By energy it adds to Cst, so Ua needs 24 pC and a 6 uA mean, not 20 pC at 5 uA, and a model that charges Cst alone reads short.
      - minor
      - The budget is 24 pC. The model charges the chain's capacitors at their share of vstore.
-     - The model is not built yet. top_hold prints t_enable_us on transistors at every corner (project row hold_charge_time). 4.01 us at tt, 6.33 us at ss_cold (listed).
+     - The model is not built yet. top_hold prints t_enable_us on transistors at every corner (project row hold_charge_time). 4.02 us at tt, 6.33 us at ss_cold (listed).
    * - R9
      - Miller injection in a cold start. A 25 fF capacitor at 0.8 V/us injects 20 nA, more than the OTA sinks, so at ff_hot the shunt takes charging current before Ua.
      - minor
