@@ -59,7 +59,7 @@ Every figure below is from the schematic (no layout exists yet) and comes from o
 
 ## Open items
 
-This is a first cut on transistors. The multiplier is not drawn yet, so every figure comes from the schematic, and the real-number model is not built. The cold start at tt misses its 4 us (main_cold_start) by 21 ns. The blocks still take about 1.5 pC from the storage node before Ua, mostly in the clamp's slew path, and the reference is still about 4 % high when the node passes 1.45 V (doc/failures/top-cold-start-time.md). The reference spreads more than 2.5 %, and in the present 30-sample set that takes one clamp sample over 100 nA and four Ua samples at ss_cold under 1.35 V (doc/failures/reference-mismatch-draws.md), so the planted clamp fault cannot be judged. The release with RF off comes too late, because the onset of the monitor's fall boost lifts vref and makes a false start (doc/failures/monitor-release-after-cold-start.md), and the overload cases still pass 1.95 V at one corner or more. Each of these stands in signoff/pending with its figure and cause, and doc/failures/ holds the notes on what was tried.
+This is a first cut on transistors. The multiplier is not drawn yet, so every figure comes from the schematic, and the real-number model is not built. The cold start at tt misses its 4 us (main_cold_start) by 21 ns. The blocks still take about 1.5 pC from the storage node before Ua, mostly in the clamp's slew path, and the reference is still about 4 % high when the node passes 1.45 V (doc/failures/top-cold-start-time.md). With mismatch the bias start-up kick can hold the storage node low for microseconds, and such a sample fails the 4 us by far: in a 30-sample top_start run at tt (schematic, 2026-12-26, outside the sign-off run) 21 samples miss, the worst at 8.74 us. The reference spreads more than 2.5 %, and in the present 30-sample set that takes one clamp sample over 100 nA and four Ua samples at ss_cold under 1.35 V (doc/failures/reference-mismatch-draws.md), so the planted clamp fault cannot be judged. The release with RF off comes too late, because the onset of the monitor's fall boost lifts vref and makes a false start (doc/failures/monitor-release-after-cold-start.md), and the overload cases still pass 1.95 V at one corner or more. Each of these stands in signoff/pending with its figure and cause, and doc/failures/ holds the notes on what was tried.
 
 ## Set-up and use
 
