@@ -49,6 +49,8 @@ The quiescent bench prints the same iq as before (150.45 nA at tt, 133.0 nA at s
 
 - In the stand-in with 30 mismatch samples, sample 14 does not reach 1.49 V by 7 us at tt or at ss_cold (ng = 0.67), and at tt the old cell fails on the same sample. At tt vstore stalls at 0.78 V while the bias draws 1.8 uA. kick is at 0.78 V, MKP holds pg at 0.035 V, and MI1 raises zb by only about 0.065 V/us. At ff_hot (ng = 1.1) all 30 samples finish, but the worst takes 1.74 pC and enables at 1.681 V. The kick needs a pull-up on zb that still works at 0.8 V, or a bound on how far MKP pulls pg.
 
+- The whole harvester stalls too. In a 30-sample top_start run at tt (schematic, 2026-12-26, outside the sign-off run), vstore in sample 1 stands at 0.80 V to 0.84 V from 2 us to 6 us and en comes at 8.74 us. In sample 23 pg falls to 0.07 V and en comes at 5.82 us. Neither fix above is built yet.
+
 ## What was tried on the kick
 
 None of these was kept. Stand-in and ref_start runs, schematic, with the ready delay above.
